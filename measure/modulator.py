@@ -1,0 +1,77 @@
+import numpy as np
+
+from .rate import transient_seconds
+from .waveform import MeasureError, crossings, main, read, time_column, value_at
+
+FULL_SCALE = 0.4
+JUDGED_CYCLES = 256
+SUPPLIES = ("vdd", "ibias", "refp", "refn", "vcm")
+
+
+def clock_cycles(time, clock, cycles):
+    """The rising clock edges that bound the last whole cycles of the run."""
+    if clock.max() - clock.min() < 0.5:
+        raise MeasureError("the clock does not switch")
+    rising = crossings(time, clock, clock.max() / 2, rising=True)
+    if len(rising) < cycles + 1:
+        raise MeasureError(f"the run holds {max(len(rising) - 1, 0)} whole clock cycles, fewer than {cycles}")
+    return rising[-cycles - 1:]
+
+
+def decisions(time, clock, bitstream, edges):
+    """Bitstream samples on the falling clock edge inside each cycle, as the decimator takes them."""
+    supply = clock.max()
+    falling = crossings(time, clock, supply / 2, rising=False)
+    samples = []
+    for start, end in zip(edges[:-1], edges[1:]):
+        inside = falling[(falling > start) & (falling < end)]
+        if len(inside) != 1:
+            raise MeasureError(f"the cycle from {start:.4g} s has {len(inside)} falling clock edges")
+        samples.append(inside[0])
+    values = value_at(time, bitstream, np.array(samples))
+    if np.any(np.abs(values - supply / 2) < 0.3 * supply):
+        raise MeasureError("a bitstream sample lies between the logic levels")
+    return (values > supply / 2).astype(float)
+
+
+def mean_power(time, volts, amperes, start, end):
+    inside = (time >= start) & (time <= end)
+    if inside.sum() < 2:
+        raise MeasureError("the power window holds no samples")
+    return np.trapezoid(volts[inside] * amperes[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def figures(columns):
+    time = time_column(columns)
+    edges = clock_cycles(time, columns["v(clk)"], JUDGED_CYCLES)
+    bits = decisions(time, columns["v(clk)"], columns["v(bs)"], edges)
+    vin = float(np.mean(columns["v(inp_source)"] - columns["v(inn_source)"]))
+    density = float(bits.mean())
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    swing1 = np.abs(columns["v(xdut.out1p)"] - columns["v(xdut.out1n)"])[inside].max()
+    swing2 = np.abs(columns["v(xdut.out2p)"] - columns["v(xdut.out2n)"])[inside].max()
+    power = sum(mean_power(time, columns[f"v({name})"], columns[f"i(vmeter_{name})"], edges[0], edges[-1]) for name in SUPPLIES)
+    return {
+        "density": density,
+        "density_error": abs(density - (1 + vin / FULL_SCALE) / 2),
+        "swing1_v": float(swing1),
+        "swing2_v": float(swing2),
+        "power_mw": float(power) * 1e3,
+    }
+
+
+NAMES = ["time", "v(clk)", "v(bs)", "v(inp_source)", "v(inn_source)", "v(xdut.out1p)", "v(xdut.out1n)", "v(xdut.out2p)", "v(xdut.out2n)",
+         *(f"v({name})" for name in SUPPLIES), *(f"i(vmeter_{name})" for name in SUPPLIES)]
+
+
+def measure(folder):
+    found = figures(read(folder / "sdm.txt", NAMES))
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log} is missing")
+    found["cpu_min"] = transient_seconds(log.read_text(errors="replace")) / 60
+    return found
+
+
+if __name__ == "__main__":
+    main(measure)

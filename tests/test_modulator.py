@@ -1,0 +1,137 @@
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+import synthetic
+from measure import modulator
+from measure.waveform import MeasureError
+
+PERIOD = synthetic.PERIOD
+CYCLES = 300
+
+
+def run(bits, vin=0.28, swing1=0.5, swing2=0.3, peak_at=None, currents=None, bit_window=None):
+    """Columns of a 300-cycle run whose bitstream holds bits[k] through the falling edge of cycle k."""
+    points = 40
+    time = np.arange(0, (CYCLES + 0.6) * PERIOD, PERIOD / points)
+    cycle = np.floor(time / PERIOD - 0.5).astype(int)
+    inside = np.mod(time / PERIOD - 0.5, 1.0)
+    level = np.array([bits[k] if 0 <= k < len(bits) else 0 for k in cycle], dtype=float)
+    if bit_window:
+        level *= (inside > bit_window[0]) & (inside < bit_window[1])
+    supply = 1.2
+    columns = {"time": time, "v(clk)": synthetic.clock(time), "v(bs)": supply * level}
+    columns["v(inp_source)"] = np.full(len(time), 0.6 + vin / 2)
+    columns["v(inn_source)"] = np.full(len(time), 0.6 - vin / 2)
+    first = 0.5 * swing1 * np.sin(2 * np.pi * time / (7.3 * PERIOD))
+    second = 0.5 * swing2 * np.cos(2 * np.pi * time / (5.1 * PERIOD))
+    if peak_at is not None:
+        first[np.argmin(np.abs(time - peak_at))] = 0.5 * (swing1 + 0.1)
+    columns |= {"v(xdut.out1p)": 0.6 + first, "v(xdut.out1n)": 0.6 - first, "v(xdut.out2p)": 0.6 + second, "v(xdut.out2n)": 0.6 - second}
+    currents = currents or {"vdd": 100e-6, "ibias": 10e-6, "refp": 2e-6, "refn": -2e-6, "vcm": 0.0}
+    volts = {"vdd": 1.2, "ibias": 0.4, "refp": 0.8, "refn": 0.4, "vcm": 0.6}
+    for name in modulator.SUPPLIES:
+        columns[f"v({name})"] = np.full(len(time), volts[name])
+        columns[f"i(vmeter_{name})"] = np.full(len(time), currents[name])
+    return columns
+
+
+def pattern(density, cycles=CYCLES):
+    """A first-order sigma-delta sequence of the given ones density."""
+    accumulator, bits = 0.0, []
+    for _ in range(cycles):
+        accumulator += density
+        bits.append(int(accumulator >= 1))
+        accumulator -= bits[-1]
+    return bits
+
+
+class Modulator(unittest.TestCase):
+    def measure(self, columns, log="Transient analysis time = 150.0\n"):
+        with tempfile.TemporaryDirectory() as folder:
+            synthetic.write(Path(folder) / "sdm.txt", columns)
+            if log is not None:
+                (Path(folder) / "run.log").write_text(log)
+            return modulator.measure(Path(folder))
+
+    def test_cpu_time_from_log(self):
+        self.assertAlmostEqual(self.measure(run(pattern(0.5), vin=0.0))["cpu_min"], 2.5)
+
+    def test_missing_log_fails(self):
+        with self.assertRaises(MeasureError):
+            self.measure(run(pattern(0.5), vin=0.0), log=None)
+
+    def test_density_of_known_pattern(self):
+        bits = pattern(0.85)
+        found = self.measure(run(bits, vin=0.28))
+        self.assertAlmostEqual(found["density"], np.mean(bits[-256:]), places=9)
+        self.assertLess(found["density_error"], 0.005)
+
+    def test_negative_input_expects_low_density(self):
+        found = self.measure(run(pattern(0.85), vin=-0.28))
+        self.assertAlmostEqual(found["density_error"], abs(np.mean(pattern(0.85)[-256:]) - 0.15), places=9)
+
+    def test_only_last_cycles_judged(self):
+        bits = [1] * 44 + [0] * 256
+        self.assertEqual(self.measure(run(bits, vin=-0.4))["density"], 0.0)
+
+    def test_samples_on_falling_edge(self):
+        # the bit is valid only around the falling edge, in the middle of each cycle
+        found = self.measure(run([1] * CYCLES, vin=0.4, bit_window=(0.3, 0.7)))
+        self.assertEqual(found["density"], 1.0)
+
+    def test_swings_are_peak_magnitudes(self):
+        found = self.measure(run(pattern(0.5), vin=0.0, swing1=0.5, swing2=0.3))
+        self.assertAlmostEqual(found["swing1_v"], 0.5, delta=0.005)
+        self.assertAlmostEqual(found["swing2_v"], 0.3, delta=0.005)
+
+    def test_swing_peak_late_and_early(self):
+        late = self.measure(run(pattern(0.5), vin=0.0, peak_at=290.2 * PERIOD))
+        inside = self.measure(run(pattern(0.5), vin=0.0, peak_at=50.2 * PERIOD))
+        before = self.measure(run(pattern(0.5), vin=0.0, peak_at=10.2 * PERIOD))
+        self.assertAlmostEqual(late["swing1_v"], 0.6, places=6)
+        self.assertAlmostEqual(inside["swing1_v"], 0.6, places=6)
+        self.assertAlmostEqual(before["swing1_v"], 0.5, delta=0.005)
+
+    def test_power_sums_every_supply_with_sign(self):
+        found = self.measure(run(pattern(0.5), vin=0.0))
+        expected = 1.2 * 100e-6 + 0.4 * 10e-6 + 0.8 * 2e-6 - 0.4 * 2e-6
+        self.assertAlmostEqual(found["power_mw"], expected * 1e3, places=6)
+
+    def test_missing_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(MeasureError):
+            modulator.measure(Path(folder))
+
+    def test_garbled_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "sdm.txt"
+            synthetic.write(path, run(pattern(0.5), vin=0.0))
+            lines = path.read_text().splitlines()
+            lines[100] = lines[100][:30] + " x" + lines[100][32:]
+            path.write_text("\n".join(lines))
+            with self.assertRaises(MeasureError):
+                modulator.measure(Path(folder))
+
+    def test_missing_column_fails(self):
+        columns = run(pattern(0.5), vin=0.0)
+        del columns["i(vmeter_vcm)"]
+        with self.assertRaises(MeasureError):
+            self.measure(columns)
+
+    def test_short_run_fails(self):
+        columns = run(pattern(0.5), vin=0.0)
+        keep = columns["time"] < 200 * PERIOD
+        with self.assertRaises(MeasureError):
+            self.measure({name: values[keep] for name, values in columns.items()})
+
+    def test_undecided_bit_fails(self):
+        columns = run(pattern(0.5), vin=0.0)
+        columns["v(bs)"] = np.where(columns["time"] > 250 * PERIOD, 0.6, columns["v(bs)"])
+        with self.assertRaises(MeasureError):
+            self.measure(columns)
+
+
+if __name__ == "__main__":
+    unittest.main()
