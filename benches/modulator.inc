@@ -25,6 +25,7 @@ rinp inp_source inp 1k
 rinn inn_source inn 1k
 vclk clk_source 0 pulse(0 {vdd} {period/2} 0.5n 0.5n {period/2-0.5n} {period})
 rclk clk_source clk 50
+.include breakpoints.inc
 
 Xdut vdd 0 clk ibias refp refn vcm inp inn bs sdm2
 Xdecimator_input bs_load bs vdd 0 sg13g2_buf_1
@@ -35,9 +36,10 @@ Xdecimator_input bs_load bs vdd 0 sg13g2_buf_1
 .ic v(xdut.xint2.vgp)={vdd/4} v(xdut.xint2.vgn)={vdd/4}
 .ic v(xdut.out2p)={vdd/2} v(xdut.out2n)={vdd/2}
 
-* The charge tolerance of the truncation-error control is raised from 10 fC to 100 fC for these long runs. A 300-cycle
-* comparison with the default showed the same integrator coefficients (0.500 and 0.500) and every decision agreeing
-* with the sign of V2, at about half the time points. 1 pC lost charge in the integrators.
+* The charge tolerance of the truncation-error control is raised from 10 fC to 100 fC for these long runs, which
+* halves the time points. Against the default, a 300-cycle run at tt gave the same integrator coefficients (0.500
+* and 0.500) and every decision agreed with the sign of V2. At 200 fC (with a 20 ns step limit) the comparator made
+* wrong decisions at 10 to 20 mV, and at 1 pC the integrators lost charge.
 .option chgtol=1e-13
 
 * A shunt of 1e12 Ohm on every node lets the operating point converge at ss_cold, where the capacitor-only

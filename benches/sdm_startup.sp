@@ -21,6 +21,7 @@ rinp inp_source inp 1k
 rinn inn_source inn 1k
 vclk clk_source 0 pulse(0 {vdd} {period/2} 0.5n 0.5n {period/2-0.5n} {period})
 rclk clk_source clk 50
+.include breakpoints.inc
 
 Xdut vdd 0 clk ibias refp refn vcm inp inn bs sdm2
 Xdecimator_input bs_load bs vdd 0 sg13g2_buf_1
