@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 .PHONY: sim test unit signoff clean
 
-sim:
+sim: extracted
 	signoff sim $(CONFIG) sdm_dc --corner tt --samples 0 --at vin=$(VIN)
 
 test: unit signoff
@@ -13,8 +13,40 @@ test: unit signoff
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
-signoff:
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+# configurations side by side, their logs printed once all have ended
+signoff: extracted
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 clean:
 	rm -rf build
+
+CROSSINGS := tt,ss_cold,ss_hot,ff_cold,ff_hot_low,ss_fast_passives,ff_slow_passives
+JOBS ?= $(shell nproc)
+
+# shortest bench of each block at the four corners and at the crossings of the ranges, outside CI
+.PHONY: crossings
+crossings: extracted
+	signoff sim benches/crossings.toml ota1_ac ota2_ac int1_step comp clkgen sdm_startup bias_dc \
+		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+
+# the drawn first integrator, redrawn every time so that a changed script is never skipped
+.PHONY: layout extracted picture
+layout:
+	$(KLAYOUT) layout/int1.py
+
+# the extraction of int1 that is signed off, each transistor's fingers folded back into one device
+extracted: layout
+	signoff extract signoff/int1.toml int1 -D folded= --out build/signoff/extract --to build/extracted
+	$(PYTHON) layout/fold.py build/extracted/int1.spice build/extracted/int1_folded.spice
+
+picture: layout
+	$(KLAYOUT) layout/picture.py

@@ -21,11 +21,4 @@ XS2 cmc phi1 top vss sg13_lv_nmos w=0.5u l=0.5u $ nmos alone, 60 kOhm at most wi
 XS3p vcm phi2 bottomp vss sg13_lv_nmos w=0.5u l=0.5u $ 28 kOhm at most at vdd/2
 XS3n vcm phi2 bottomn vss sg13_lv_nmos w=0.5u l=0.5u
 XS4 ibn phi2 top vss sg13_lv_nmos w=0.5u l=0.5u
-
-* wire loads
-XCW1 cmc vss cparasitic c=5f
-XCW2 top vss cparasitic c=2f
-XCW3 bottomp vss cparasitic c=1f
-XCW4 bottomn vss cparasitic c=1f
-XCW5 vcm vss cparasitic c=2f
 .ends cmfb1

@@ -59,14 +59,4 @@ XCIn9 vgn outn cap_cmim w=12.86u l=12.86u
 XCIn10 vgn outn cap_cmim w=12.86u l=12.86u
 XCIn11 vgn outn cap_cmim w=12.86u l=12.86u
 XCIn12 vgn outn cap_cmim w=12.86u l=12.86u
-
-* wire loads
-XCW1 bottomp vss cparasitic c=20f $ cs1 bottom plates and switch drains
-XCW2 bottomn vss cparasitic c=20f
-XCW3 topp vss cparasitic c=8f
-XCW4 topn vss cparasitic c=8f
-XCW5 vgp vss cparasitic c=10f
-XCW6 vgn vss cparasitic c=10f
-XCW7 outp vss cparasitic c=35f $ ci1 bottom plates
-XCW8 outn vss cparasitic c=35f
 .ends sc1
