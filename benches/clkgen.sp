@@ -1,10 +1,9 @@
 clkgen and dacdrv driving the switch gates of both integrators and the comparator
 .include ../spice/clkgen.spice
 .include ../spice/dacdrv.spice
-.include ../spice/sc1.spice
+.include ../spice/int1.spice
 .include ../spice/sc2.spice
 .include ../spice/comparator.spice
-.include ../spice/cmfb1.spice
 .include ../spice/cmfb2.spice
 
 .param period=390.625n
@@ -38,25 +37,22 @@ rcompn compnd compn 1k
 Xcomparator vload 0 compp compn phi1e q qb comparator
 
 * both switched-capacitor cells, analog ports held near their levels in the modulator
+* The first integrator is the drawn cell itself, so its extraction carries the clock wiring and gate loads as
+* drawn. Its amplifier runs from its own bias current.
 rin1p vcm in1p 1k
 rin1n vcm in1n 1k
-rvg1p vcmi vg1p 1k
-rvg1n vcmi vg1n 1k
-rout1p vcm out1p 1k
-rout1n vcm out1n 1k
-Xsc1 vload 0 in1p in1n refp refn vcmi vg1p vg1n out1p out1n phi1 phi1b phi1e phi2e rpp rnp rpn rnn sc1
+iibn1 ibn1 0 10u
+Xint1 vload 0 in1p in1n refp refn vcm vcmi out1p out1n phi1 phi1b phi1e phi2 phi2e rpp rnp rpn rnn ibn1 int1
 rvg2p vcmi vg2p 1k
 rvg2n vcmi vg2n 1k
 rout2p vcm out2p 1k
 rout2n vcm out2n 1k
 Xsc2 vload 0 out1p out1n refp refn vcmi vg2p vg2n out2p out2n phi1 phi1b phi1e phi2e rpp rnp rpn rnn sc2
 
-* both cmfbs, with the amplifier bias level on ibn and a dc path on cmc in place of the second-stage gates
+* second cmfb, with the amplifier bias level on ibn and a dc path on cmc in place of the second-stage gates
 vibn ibns 0 {vdd-0.45}
 ribn ibns ibn 1k
-rcmc1 ibn cmc1 1meg
 rcmc2 ibn cmc2 1meg
-Xcmfb1 vload 0 out1p out1n vcm cmc1 phi1 phi2 ibn cmfb1
 Xcmfb2 vload 0 out2p out2n vcm cmc2 phi1 phi2 ibn cmfb2
 
 * start in phase 2 with q low, so the operating point does not search the latches' middle states

@@ -48,6 +48,11 @@ Xload vdd 0 outp outn refp refn vcm vcmi out2p out2n phi1 phi1b phi1e phi2 phi2e
 .ic v(xdut.vgp)={vdd/4-vicm} v(xdut.vgn)={vdd/4-vicm}
 .ic v(outp)={vdd/2} v(outn)={vdd/2}
 .ic v(xload.vgp)={vdd/4} v(xload.vgn)={vdd/4}
+
+* The cmfb control nodes start near the bias diode level, where they sit in operation. Left to the operating
+* point they float, the output common mode falls to 0.1 V in the first cycles, and the integrator loses part of
+* the first dac charges, which shifts the whole walk by up to 30 mV at ss_hot.
+.ic v(xdut.cmc)={vdd-0.45} v(xload.cmc)={vdd-0.45}
 .ic v(out2p)={vdd/2} v(out2n)={vdd/2}
 
 * A shunt of 1e12 Ohm on every node lets the operating point converge at ss_cold, where the capacitor-only
@@ -57,13 +62,13 @@ Xload vdd 0 outp outn refp refn vcm vcmi out2p out2n phi1 phi1b phi1e phi2 phi2e
 * the clock starts in phase 2, and a plain operating point can't find that at ss_cold
 .nodeset v(phi1)=0 v(phi1b)={vdd} v(phi1e)=0 v(phi2)={vdd} v(phi2b)=0 v(phi2e)={vdd}
 
-.save v(clk) v(outp) v(outn)
+.save v(clk) v(outp) v(outn) v(xdut.xota.x1p) v(xdut.xota.x1n)
 .tran 0.2n {10*period+long+100n} 0 1n
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt v(clk) v(outp) v(outn)
+wrdata step.txt v(clk) v(outp) v(outn) v(xdut.xota.x1p) v(xdut.xota.x1n)
 .endc
 .end

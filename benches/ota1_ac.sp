@@ -1,16 +1,15 @@
 ota1_ac: first integrator amplifier, differential and common-mode loop gains with each phase held
+* The first integrator, int1_broken, is written into the run folder by measure/ota1_ac.py from the netlist that
+* is signed off (the extraction of int1 once it is drawn), with the loops opened by connectivity. The script also
+* supplies the corner's header and the input common-mode offset vicm.
 .include ../spice/bias.spice
 .include ../spice/clkgen.spice
 .include ../spice/dacdrv.spice
-.include ../spice/sc1.spice
-.include ../spice/ota1.spice
-.include ../spice/cmfb1.spice
 .include ../spice/sc2.spice
 .include ../spice/ota2.spice
 .include ../spice/cmfb2.spice
 .param period={1/2.56meg}
 .param ramp=1u
-.param vicm=0
 
 * supplies and references, ramped from zero for the clocked run
 vvdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
@@ -44,11 +43,10 @@ Xbias vdd 0 ibias ibn1 ibn2 vcmi bias
 Xclock vdd 0 clk phi1 phi1b phi1e phi2 phi2b phi2e clkgen
 Xdac vdd 0 phi2 q qb rpp rnp rpn rnn dacdrv
 
-* first integrator from its leaves, broken at the amplifier outputs and at cmc
-Xsc vdd 0 inp inn refp refn vcmi vgp vgn outp outn phi1 phi1b phi1e phi2e rpp rnp rpn rnn sc1
-vsupply_ota vdd vdd_ota 0
-Xota vdd_ota 0 vgn vgp drivep driven cmc_gate ibn1 ota1
-Xcmfb vdd 0 outp outn vcm cmc_drive phi1 phi2 ibn1 cmfb1
+* first integrator, broken at the amplifier outputs and at cmc
+vsupply_int1 vdd vdd_int1 0
+Xint1 vdd_int1 0 inp inn refp refn vcm vcmi outp outn phi1 phi1b phi1e phi2 phi2e rpp rnp rpn rnn ibn1
++ drivep driven cmc_gate cmc_drive vgp vgn stage1p stage1n int1_broken
 
 * second integrator as the load
 Xsc2 vdd 0 outp outn refp refn vcmi vg2p vg2n out2p out2n phi1 phi1b phi1e phi2e rpp rnp rpn rnn sc2
@@ -88,7 +86,7 @@ lh_cmc2 cmc2 h_cmc2 1e12
 vh_cmc2 h_cmc2 0 dc 0
 
 .save v(vdd) v(vcm) v(vgp) v(vgn) v(outp) v(outn) v(drivep) v(driven) v(cmc_gate) v(cmc_drive)
-+ v(xota.x1p) v(xota.x1n) i(vinjp) i(vinjn) i(vinjc) i(vsupply_ota)
++ v(stage1p) v(stage1n) i(vinjp) i(vinjn) i(vinjc) i(vsupply_int1)
 + v(vg2p) v(vg2n) v(out2p) v(out2n) v(cmc2)
 .tran 0.5n 6445n 0 1n uic
 
@@ -101,6 +99,10 @@ set wr_singlescale
 set wr_vecnames
 run
 let supply = v(vdd)[length(time)-1]
+
+* The sweeps start at 100 Hz. Below that the held extraction shows doublets of gate leakage against fF wiring
+* capacitors (a 250 deg phase swing between 10 and 40 Hz at tt in phase 2), which the clocked circuit, refreshed
+* every 390 ns, never has. The amplifier gain is flat from 10 Hz to past 600 Hz.
 
 * the sixteenth cycle ends phase 1 at 6250 ns and the phase 2 after it at 6445 ns
 foreach phase 2 1
@@ -122,15 +124,15 @@ foreach phase 2 1
   op
   let outcm = (v(outp)+v(outn))/2
   let vcmv = v(vcm)
-  let stage1 = (v(xota.x1p)+v(xota.x1n))/2
-  let supply_current = i(vsupply_ota)
+  let stage1 = (v(stage1p)+v(stage1n))/2
+  let supply_current = i(vsupply_int1)
   let outdiff = v(outp)-v(outn)
   wrdata op_p{$phase}.txt outcm vcmv stage1 supply_current outdiff
 
   * differential loop, voltage then current injected at the amplifier outputs
   alter vinjp acmag = 0.5
   alter vinjn acmag = -0.5
-  ac dec 20 10 1g
+  ac dec 20 100 1g
   let vx = v(drivep)-v(driven)
   let vy = v(outp)-v(outn)
   let vin = v(vgn)-v(vgp)
@@ -146,7 +148,7 @@ foreach phase 2 1
 
   alter iinjp acmag = 0.5
   alter iinjn acmag = -0.5
-  ac dec 20 10 1g
+  ac dec 20 100 1g
   let ix = 1+i(vinjp)-i(vinjn)
   let iy = i(vinjn)-i(vinjp)
   let ix_re = real(ix)
@@ -159,7 +161,7 @@ foreach phase 2 1
 
   * common-mode loop, voltage then current injected at cmc
   alter vinjc acmag = 1
-  ac dec 20 10 1g
+  ac dec 20 100 1g
   let vx = v(cmc_drive)
   let vy = v(cmc_gate)
   let vx_re = real(vx)
@@ -170,7 +172,7 @@ foreach phase 2 1
   alter vinjc acmag = 0
 
   alter iinjc acmag = 1
-  ac dec 20 10 1g
+  ac dec 20 100 1g
   let ix = 1+i(vinjc)
   let iy = -i(vinjc)
   let ix_re = real(ix)

@@ -27,13 +27,13 @@ Xdut vdd 0 clk ibias refp refn vcm inp inn bs sdm2
 Xdecimator_input bs_load bs vdd 0 sg13g2_buf_1
 
 .save v(clk) v(vcm) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
-+ v(xdut.xint1.xota.x1p) v(xdut.xint1.xota.x1n) v(xdut.xint2.xota.x1p) v(xdut.xint2.xota.x1n)
++ v(xdut.xint2.xota.x1p) v(xdut.xint2.xota.x1n)
 .tran 0.5n {30*period} 0 2n uic
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(clk) v(vcm) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xdut.xint1.xota.x1p) v(xdut.xint1.xota.x1n) v(xdut.xint2.xota.x1p) v(xdut.xint2.xota.x1n)
+wrdata startup.txt v(clk) v(vcm) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xdut.xint2.xota.x1p) v(xdut.xint2.xota.x1n)
 .endc
 .end

@@ -5,6 +5,8 @@ from .waveform import MeasureError, crossings, main, read, time_column, value_at
 
 FULL_SCALE = 0.4
 JUDGED_CYCLES = 256
+# integrator states are read this long before each clock edge, where the phase has settled
+STATE_BEFORE_EDGE_S = 2e-9
 SUPPLIES = ("vdd", "ibias", "refp", "refn", "vcm")
 
 
@@ -34,6 +36,16 @@ def decisions(time, clock, bitstream, edges):
     return (values > supply / 2).astype(float)
 
 
+def state_peak(time, clock, signal, start, end):
+    """Largest magnitude of signal at the end of each phase from start to end, read just before the clock edges."""
+    supply = clock.max()
+    edges = np.concatenate([crossings(time, clock, supply / 2, rising=True), crossings(time, clock, supply / 2, rising=False)])
+    instants = np.sort(edges[(edges > start + STATE_BEFORE_EDGE_S) & (edges <= end)]) - STATE_BEFORE_EDGE_S
+    if len(instants) < 2:
+        raise MeasureError("the judged window holds no phase ends")
+    return float(np.abs(value_at(time, signal, instants)).max())
+
+
 def mean_power(time, volts, amperes, start, end):
     inside = (time >= start) & (time <= end)
     if inside.sum() < 2:
@@ -48,14 +60,16 @@ def figures(columns):
     vin = float(np.mean(columns["v(inp_source)"] - columns["v(inn_source)"]))
     density = float(bits.mean())
     inside = (time >= edges[0]) & (time <= edges[-1])
-    swing1 = np.abs(columns["v(xdut.out1p)"] - columns["v(xdut.out1n)"])[inside].max()
-    swing2 = np.abs(columns["v(xdut.out2p)"] - columns["v(xdut.out2n)"])[inside].max()
+    first = columns["v(xdut.out1p)"] - columns["v(xdut.out1n)"]
+    second = columns["v(xdut.out2p)"] - columns["v(xdut.out2n)"]
     power = sum(mean_power(time, columns[f"v({name})"], columns[f"i(vmeter_{name})"], edges[0], edges[-1]) for name in SUPPLIES)
     return {
         "density": density,
         "density_error": abs(density - (1 + vin / FULL_SCALE) / 2),
-        "swing1_v": float(swing1),
-        "swing2_v": float(swing2),
+        "swing1_v": float(np.abs(first[inside]).max()),
+        "swing2_v": float(np.abs(second[inside]).max()),
+        "swing1_state_v": state_peak(time, columns["v(clk)"], first, edges[0], edges[-1]),
+        "swing2_state_v": state_peak(time, columns["v(clk)"], second, edges[0], edges[-1]),
         "power_mw": float(power) * 1e3,
     }
 

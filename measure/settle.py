@@ -7,6 +7,8 @@ FINAL_V = 0.2
 LEVEL_TOLERANCE_V = 0.02
 BAND = 1e-3
 FINAL_WINDOW_S = 50e-9
+# first-stage outputs, named as in the schematic or as in the flat extraction
+STAGE1 = {side: (f"v(xdut.xota.x1{side})", f"v(xdut.xota_x1{side})") for side in "pn"}
 
 
 def settle_time(time, clock, output):
@@ -45,10 +47,24 @@ def settle_time(time, clock, output):
     return {"settle_ns": (entered - start) * 1e9, "step_v": step, "initial_v": initial, "final_v": final}
 
 
+def first_stage(columns, path):
+    levels = []
+    for side, names in STAGE1.items():
+        found = [name for name in names if name in columns]
+        if len(found) != 1:
+            raise MeasureError(f"{path} holds {len(found)} columns of the first-stage output {side}, not one")
+        levels.append(columns[found[0]][-1])
+    return float(np.mean(levels))
+
+
 def measure(folder):
-    columns = read(folder / "step.txt", ["time", "v(clk)", "v(outp)", "v(outn)"])
+    path = folder / "step.txt"
+    columns = read(path, ["time", "v(clk)", "v(outp)", "v(outn)"])
     time = time_column(columns)
-    return settle_time(time, columns["v(clk)"], columns["v(outp)"] - columns["v(outn)"])
+    figures = settle_time(time, columns["v(clk)"], columns["v(outp)"] - columns["v(outn)"])
+    # first-stage output level at the end of the run, which the second-stage gates see
+    figures["stage1_v"] = first_stage(columns, path)
+    return figures
 
 
 if __name__ == "__main__":

@@ -31,7 +31,9 @@ def startup_cycles(time, clock, vcm, common_modes):
     return {"startup_cycles": float(np.ceil((instants[last + 1] - time[0]) / period))}
 
 
-STAGES = {"stage1_int1_v": "xdut.xint1.xota.x1", "stage1_int2_v": "xdut.xint2.xota.x1"}
+# The first integrator is extracted flat, so its first-stage level is read by int1_step, where it is the top
+# instance, and not from here.
+STAGES = {"stage1_int2_v": "xdut.xint2.xota.x1"}
 NAMES = ["time", "v(clk)", "v(vcm)", "v(xdut.out1p)", "v(xdut.out1n)", "v(xdut.out2p)", "v(xdut.out2n)",
          *(f"v({node}{side})" for node in STAGES.values() for side in "pn")]
 
@@ -41,7 +43,7 @@ def measure(folder):
     time = time_column(columns)
     common = [(columns["v(xdut.out1p)"] + columns["v(xdut.out1n)"]) / 2, (columns["v(xdut.out2p)"] + columns["v(xdut.out2n)"]) / 2]
     figures = startup_cycles(time, columns["v(clk)"], columns["v(vcm)"], common)
-    # first-stage output levels at the end of the run, which the second-stage gates see
+    # first-stage output level at the end of the run, which the second-stage gates see
     for name, node in STAGES.items():
         figures[name] = float((columns[f"v({node}p)"][-1] + columns[f"v({node}n)"][-1]) / 2)
     return figures

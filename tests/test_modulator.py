@@ -38,6 +38,19 @@ def run(bits, vin=0.28, swing1=0.5, swing2=0.3, peak_at=None, currents=None, bit
     return columns
 
 
+def held_states(columns, states, spike=None):
+    """Replace V1 by a level held through each half cycle (states[k] in half cycle k), with an optional spike
+    (time, value) that lasts one time point."""
+    time = columns["time"]
+    half = np.floor((time - 12e-9) / (PERIOD / 2)).astype(int)
+    level = np.array([states[k] if 0 <= k < len(states) else 0.0 for k in half])
+    if spike is not None:
+        level[np.argmin(np.abs(time - spike[0]))] = spike[1]
+    columns["v(xdut.out1p)"] = 0.6 + level / 2
+    columns["v(xdut.out1n)"] = 0.6 - level / 2
+    return columns
+
+
 def pattern(density, cycles=CYCLES):
     """A first-order sigma-delta sequence of the given ones density."""
     accumulator, bits = 0.0, []
@@ -94,6 +107,27 @@ class Modulator(unittest.TestCase):
         self.assertAlmostEqual(late["swing1_v"], 0.6, places=6)
         self.assertAlmostEqual(inside["swing1_v"], 0.6, places=6)
         self.assertAlmostEqual(before["swing1_v"], 0.5, delta=0.005)
+
+    def test_state_peak_ignores_phase_start_spikes(self):
+        states = np.tile([0.2, -0.3], CYCLES + 1)
+        states[400] = 0.45
+        columns = held_states(run(pattern(0.5), vin=0.0), states, spike=(200.55 * PERIOD, -0.62))
+        found = self.measure(columns)
+        self.assertAlmostEqual(found["swing1_state_v"], 0.45, places=6)
+        self.assertAlmostEqual(found["swing1_v"], 0.62, places=6)
+
+    def test_state_peak_of_either_sign_in_either_order(self):
+        for first, second in ((0.41, -0.47), (-0.47, 0.41)):
+            states = np.tile([0.1, -0.1], CYCLES + 1)
+            states[200], states[500] = first, second
+            found = self.measure(held_states(run(pattern(0.5), vin=0.0), states))
+            self.assertAlmostEqual(found["swing1_state_v"], 0.47, places=6)
+
+    def test_state_before_judged_window_ignored(self):
+        states = np.tile([0.1, -0.1], CYCLES + 1)
+        states[40] = 0.55
+        found = self.measure(held_states(run(pattern(0.5), vin=0.0), states))
+        self.assertAlmostEqual(found["swing1_state_v"], 0.1, places=6)
 
     def test_power_sums_every_supply_with_sign(self):
         found = self.measure(run(pattern(0.5), vin=0.0))

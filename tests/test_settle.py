@@ -30,7 +30,9 @@ def run(tau, step=0.4, initial=-0.2, slew=None):
     else:
         output = initial + step * (1 - np.exp(-elapsed / tau))
     half = output / 2
-    return {"time": time, "v(clk)": clock, "v(outp)": 0.6 + half, "v(outn)": 0.6 - half}
+    stage1 = np.where(time > start, 0.41, 0.2)
+    return {"time": time, "v(clk)": clock, "v(outp)": 0.6 + half, "v(outn)": 0.6 - half,
+            "v(xdut.xota.x1p)": stage1 + 0.01, "v(xdut.xota.x1n)": stage1 - 0.03}
 
 
 class Settle(unittest.TestCase):
@@ -48,6 +50,26 @@ class Settle(unittest.TestCase):
         fast, slow = self.measure(run(8e-9)), self.measure(run(16e-9))
         delay = (DELAY_S - EDGE_MIDDLE_S) * 1e9
         self.assertAlmostEqual((slow["settle_ns"] - delay) / (fast["settle_ns"] - delay), 2.0, delta=0.03)
+
+    def test_first_stage_level_at_the_end(self):
+        self.assertAlmostEqual(self.measure(run(10e-9))["stage1_v"], 0.40, places=6)
+
+    def test_first_stage_under_extracted_names(self):
+        columns = run(10e-9)
+        columns["v(xdut.xota_x1p)"] = columns.pop("v(xdut.xota.x1p)") + 0.02
+        self.assertAlmostEqual(self.measure(columns)["stage1_v"], 0.41, places=6)
+
+    def test_first_stage_under_both_names_fails(self):
+        columns = run(10e-9)
+        columns["v(xdut.xota_x1p)"] = columns["v(xdut.xota.x1p)"]
+        with self.assertRaises(MeasureError):
+            self.measure(columns)
+
+    def test_missing_first_stage_fails(self):
+        columns = run(10e-9)
+        del columns["v(xdut.xota.x1n)"]
+        with self.assertRaises(MeasureError):
+            self.measure(columns)
 
     def test_falling_step_fails(self):
         with self.assertRaises(MeasureError):

@@ -20,7 +20,7 @@ def run(settle_first, settle_second, cycles=30):
         return np.where(time < (settled - 0.3) * PERIOD, vcm + 0.2, vcm + 0.01)
 
     first, second = level(settle_first), level(settle_second)
-    stages = {f"v(xdut.xint{k}.xota.x1{side})": np.full(len(time), level) for k, level in ((1, 0.41), (2, 0.43)) for side in "pn"}
+    stages = {f"v(xdut.xint2.xota.x1{side})": np.full(len(time), level) for side, level in (("p", 0.42), ("n", 0.44))}
     return {"time": time, "v(clk)": synthetic.clock(time), "v(vcm)": vcm, "v(xdut.out1p)": first, "v(xdut.out1n)": first,
             "v(xdut.out2p)": second, "v(xdut.out2n)": second} | stages
 
@@ -34,10 +34,10 @@ class Startup(unittest.TestCase):
     def test_known_cycles(self):
         self.assertEqual(self.measure(run(8, 8))["startup_cycles"], 8)
 
-    def test_first_stage_levels_each_integrator(self):
+    def test_first_stage_level_of_the_second_integrator(self):
         found = self.measure(run(8, 8))
-        self.assertAlmostEqual(found["stage1_int1_v"], 0.41)
         self.assertAlmostEqual(found["stage1_int2_v"], 0.43)
+        self.assertNotIn("stage1_int1_v", found)
 
     def test_slower_integrator_counts_either_order(self):
         self.assertEqual(self.measure(run(6, 12))["startup_cycles"], 12)
