@@ -3,7 +3,8 @@ Design review
 
 The architecture was reviewed before design work by reviewers who had only the requirements and the plan.
 Each finding below keeps its failing case, its severity, the fix that was made, and the bench, row or run that
-covers it now. Findings R9 to R11 came from a second reading of the plan.
+covers it now. Findings R9 to R11 came from a second reading of the plan, and R12 to R17 from a reading of the
+first circuit, its sdm_dc waveforms and the plan for drawing int1.
 
 .. list-table::
    :header-rows: 1
@@ -87,8 +88,10 @@ covers it now. Findings R9 to R11 came from a second reading of the plan.
        schematic wiring in every bench.
      - serious
      - int1 is drawn as its own cell with DRC, LVS and extraction, int1_step runs on its extracted netlist, and
-       ota1_ac includes the extracted wiring between its cells.
-     - pending: the layout is not built yet
+       ota1_ac opens both amplifier loops inside that extraction, so the wiring between the cells is in every
+       figure.
+     - signoff/int1.toml: drc, lvs and pex of int1, rows int1_settle, ota1_gain, ota1_pm and ota1_cm_pm on the
+       extraction, and the planted fault int1_virtual_grounds_swapped (fails lvs)
    * - R11
      - The promised input common-mode range of vcm +- 50 mV is never simulated. At ss_cold, inputs at vcm - 50 mV
        raise the virtual grounds to 0.32 V and can push the PMOS tail into triode, slowing settling inside the
@@ -96,4 +99,59 @@ covers it now. Findings R9 to R11 came from a second reading of the plan.
      - moderate
      - ota1_ac and int1_step take the input common mode as a parameter, and project rows hold both ends of the
        range to the existing limits at every corner.
-     - project rows int1_settle_icm, ota1_gain_icm and ota1_pm_icm
+     - project rows int1_settle_icm, ota1_gain_icm and ota1_pm_icm (on the extraction), and the same sweep at the
+       three crossings of doc/crossings.rst
+   * - R12
+     - The swing rows are set by transients at the start of each phase, not by the integrator states. At the start
+       of phase 2 the virtual grounds jump with the charge of Cs1 and out1 follows through Ci1 before OTA1 answers
+       (tt, vin 0: states of 0.200 V, a peak of 0.423 V). At the start of phase 1, Cs2 and the cmfb1 pair bring
+       their charge onto out1, and OTA1 slews back past the state. The ideal states reach 0.62 V a few mV from
+       +-0.28 V, so swing1 stood at 0.678 V against 0.68 V (ss_cold, sample 2).
+     - serious
+     - OTA1 drives a 1 pF differential load that holds the outputs through the first ns of each phase, and its
+       second stage runs at twice the current so that the second pole stays clear of the loop. Cs2 and Ci2 are
+       built from 125 fF units. sdm_dc prints the settled-state peaks swing1_state_v and swing2_state_v beside the
+       continuous ones.
+     - rows swing1 and swing2 (met, 0.664 V worst on the extraction); rows swing1_margin and swing2_margin at
+       0.65 V stay open, with three attempts in the design-failure note Integrator swing set by phase-start
+       transients
+   * - R13
+     - The planted circuit fault (Miller capacitors on the first-stage outputs of ota1) stops biting once ota1 is
+       simulated from the drawn int1, because no bench reads ota1's schematic any longer.
+     - serious
+     - The same slip is planted in ota2, which stays a schematic, and is caught by ota2_pm. The slip of the drawn
+       cell is a layout fault.
+     - faults of signoff/raksigmadelta.toml (ota2_nulling_resistor_bypassed) and signoff/int1.toml
+   * - R14
+     - Probes inside int1 from a parent lose their nets in the flat extraction (xota/x1p becomes xota_x1p, and only
+       probes that start at the extracted instance are rewritten), so sdm_startup voids its runs.
+     - serious
+     - sdm_startup watches only int2's first stage. int1_step, where int1 is the top instance, and ota1_ac print the
+       first-stage level of OTA1. vgp, vgn, cmc, xota_x1p and xota_x1n are labelled in int1's top cell.
+     - row startup and the stage1_v figures of int1_step and ota1_ac
+   * - R15
+     - The ota1 rows can run on ota1's schematic while int1 is drawn, and in kind models the report says "on the
+       schematic" either way, so nothing shows the difference. The common-mode loop also needs a break inside the
+       extraction.
+     - serious
+     - ota1_ac is a command bench on int1 that opens the differential loop at the output devices' drains and the
+       Miller capacitors' output plates, and the common-mode loop at the second-stage PMOS gates, all found by
+       connectivity, and prints how many terminals it moved. A project row holds that count to the signed-off
+       netlist's, and signoff/int1.toml repeats the three amplifier rows.
+     - rows ota1_break (both configurations), ota1_gain, ota1_pm and ota1_cm_pm in signoff/int1.toml
+   * - R16
+     - Magic extracts a device per finger, and int1's schematic had 141 fingers, so the modulator run could
+       double in CPU time and CI pass 30 minutes.
+     - serious
+     - int1 is drawn with wide fingers. Copies keep the finger width of their reference, which sets the count at
+       81 fingers. The netlist that is signed off folds each transistor's fingers back into one device (34 in
+       all) and keeps every capacitor that Magic found.
+     - sdm_rate on the extraction and the CI wall time in the README
+   * - R17
+     - A layout fault aimed at a simulated row errors instead of failing: with LVS broken only labelled nets keep
+       their names, and a swapped virtual ground rails the loop so the step measurement raises. The models
+       configuration has no LVS at all.
+     - moderate
+     - The layout fault (vgp and vgn swapped between sc1 and ota1 in layout/int1.py) sits in signoff/int1.toml with
+       a build step that redraws the GDS, and fails lvs.
+     - faults of signoff/int1.toml
