@@ -55,6 +55,9 @@ ribn ibns ibn 1k
 rcmc2 ibn cmc2 1meg
 Xcmfb2 vload 0 out2p out2n vcm cmc2 phi1 phi2 ibn cmfb2
 
+* the first integrator at rest, its cmfb control near the bias diode level, as in int1_step
+.ic v(xint1.vgp)={vdd/4} v(xint1.vgn)={vdd/4} v(out1p)={vdd/2} v(out1n)={vdd/2} v(xint1.cmc)={vdd-0.45}
+
 * start in phase 2 with q low, so the operating point does not search the latches' middle states
 .nodeset v(phi1)=0 v(phi1b)={vdd} v(phi1e)=0 v(phi2)={vdd} v(phi2b)=0 v(phi2e)={vdd} v(q)=0 v(qb)={vdd}
 
