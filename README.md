@@ -12,9 +12,11 @@ input x is (1 + x/0.4)/2.
     V2[n+1] = V2[n] + 0.5 (V1[n] - y[n] Vref)
     y[n]    = sign(V2[n])              bs = 1 for y = +1
 
-Every block is a hand-written SPICE subcircuit on the kit's transistors, resistors and capacitors. This release
-works at the typical corner and is run at every corner of the specification. The layout, the Python model and the
-sinc3 decimator are not built yet.
+Every block is a hand-written SPICE subcircuit on the kit's transistors, resistors and capacitors. The first
+integrator (ota1, cmfb1 and sc1 under their parent int1) is drawn, passes DRC and LVS, and is simulated from its
+extraction in every bench that holds it. The rest of the modulator is simulated from its schematics, at the four
+corners of the specification and with mismatch where the rows ask for it. The Python model, the sinc3 decimator and
+the datasheet are not built yet.
 
 ## Block diagram
 
@@ -49,32 +51,102 @@ sinc3 decimator are not built yet.
 
 ## Results
 
-RESULTS
+Every figure below comes from the CI run of this release (`make test`, which runs `signoff run` on
+signoff/raksigmadelta.toml and signoff/int1.toml), and is the worst over the corners tt, ss_cold, ss_hot and
+ff_cold (and over vin = +-0.28 V and three mismatch samples where the row has them). "int1 extracted" means that
+the bench simulates int1 from Magic's extraction of the layout, with its fingers folded, and every other cell
+from its schematic. The mismatch figures are sigmas of 30 samples at tt.
+
+| row | figure | limit | worst at | source | bench |
+|---|---|---|---|---|---|
+| ota1_gain | 72.8 dB | 60 dB or more | ss_hot | int1 extracted | ota1_ac |
+| ota1_pm | 63.7 deg | 60 deg or more | ff_cold | int1 extracted | ota1_ac |
+| ota1_cm_pm | 71.6 deg | 45 deg or more | ss_cold | int1 extracted | ota1_ac |
+| ota2_pm | 69.7 deg | 60 deg or more | ff_cold | schematic | ota2_ac |
+| ota2_cm_pm | 60.5 deg | 45 deg or more | ss_cold | schematic | ota2_ac |
+| int1_settle | 106.0 ns | 160 ns or less | ss_cold | int1 extracted | int1_step |
+| comp_resolve | 1.61 ns | 8 ns or less | ss_cold | schematic | comp |
+| density_tt | 0.0023 | 0.02 or less | tt | int1 extracted | sdm_dc |
+| density | 0.0102 | 0.02 or less | ss_hot, vin -0.28 V, sample 1 | int1 extracted | sdm_dc |
+| swing1 | 0.664 V | 0.68 V or less | ff_cold, vin +0.28 V, sample 1 | int1 extracted | sdm_dc |
+| swing2 | 0.657 V | 0.68 V or less | ff_cold, vin +0.28 V, sample 1 | int1 extracted | sdm_dc |
+| power | 0.336 mW | 1.0 mW or less | tt | int1 extracted | sdm_dc |
+| startup | 16 cycles | 20 or less | ss_cold | int1 extracted | sdm_startup |
+| ota1_offset (stretch) | 1.51 mV | printed | tt, 30 samples | int1 extracted | mismatch |
+| comp_offset (stretch) | 7.20 mV | printed | tt, 30 samples | schematic | mismatch |
+| cap_ratio (stretch) | 0.028 % | printed | tt, 30 samples | int1 extracted | mismatch |
+| density_match, sndr, qnoise, clip_knee | pending | | | model | not built |
+| dynamic_range, sfdr (stretch) | pending | | | model | not built |
+| decimator_bench, decimator_reset, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route | pending | | | logic | not built |
+
+The project's own rows:
+
+| row | figure | limit | worst at | source | bench |
+|---|---|---|---|---|---|
+| ota1_gain_icm | 71.7 dB | 60 dB or more | ss_hot, input common mode vcm + 50 mV | int1 extracted | ota1_ac |
+| ota1_pm_icm | 63.6 deg | 60 deg or more | ff_cold, vcm - 50 mV | int1 extracted | ota1_ac |
+| int1_settle_icm | 106.2 ns | 160 ns or less | ss_cold, vcm - 50 mV | int1 extracted | int1_step |
+| ota1_break | 8 terminals moved | exactly 8 | every corner | int1 extracted | ota1_ac |
+| swing1_margin | 0.664 V | 0.65 V or less | ff_cold, vin +0.28 V, sample 1 | int1 extracted | sdm_dc, missed, pending |
+| swing2_margin | 0.657 V | 0.65 V or less | ff_cold, vin +0.28 V, sample 1 | int1 extracted | sdm_dc, missed, pending |
+| clock_nonoverlap | 1.55 ns | 1 to 5 ns | ff_cold | int1 extracted as the load | clkgen |
+| clock_early | 0.76 ns | 0.5 ns or more | ff_cold | int1 extracted as the load | clkgen |
+| clock_edge | 0.73 ns | 1 ns or less | ss_hot | int1 extracted as the load | clkgen |
+| clock_phase2 | 189.8 ns | 185 ns or more | ss_cold | int1 extracted as the load | clkgen |
+| comp_hysteresis | 0.0008 mV | -0.3 to 0.3 mV | ss_cold | schematic | comp |
+
+signoff/int1.toml holds int1_settle (106.0 ns at ss_cold), ota1_gain, ota1_pm, ota1_cm_pm and ota1_break on the
+extraction of int1 alone, with the same figures, and ends with SIGNOFF PASS. The swing rows hold the continuous
+peak of each integrator output. The settled states peak at 0.634 V (V1) and 0.618 V (V2) in the worst run, and the
+phase-start transients add about 30 and 40 mV. The shortest bench of each block was also run at three crossings
+of the supply, temperature and process ranges, outside CI, and met every limit there (doc/crossings.rst, `make
+crossings`).
+
+## Layout of the first integrator
+
+![int1](doc/int1_layout.png)
+
+layout/int1.py draws int1 with the kit's PCells (`make layout`, build/layout/int1.gds). The cell is 206 by
+360 um, 74,360 um2. Cs1 and Ci1 of both sides share a 6 by 6 common-centroid array of 250 fF units inside a ring
+of dummy units, above one column of routing tracks, the spine, on which every p net and its n twin sit in mirror
+positions. ota1 and cmfb1 hang below the spine. The input pair is interdigitated in its own well, and the loads,
+drivers and second-stage PMOS keep the finger width of their references. It holds 81 transistor fingers, which
+`make extracted` folds back into 34 devices for simulation, keeping all 386 wiring capacitors that Magic found.
+DRC (the kit's KLayout deck) finds no error and LVS matches, in signoff/int1.toml. That configuration also plants
+a layout fault, vgp and vgn swapped between sc1 and ota1, which LVS catches.
 
 ## Commands
 
     make sim     # the modulator at tt at a DC input of +0.28 V (VIN=-0.28 for the other): density, swings, power
     make test    # the project's own tests, then signoff run on each configuration in signoff/
 
-`make test` is what CI runs (`.ci/run`, which installs what it uses and then prints signoff/pending).
+`make test` is what CI runs (`.ci/run`, which installs what it uses and then prints signoff/pending). Both draw
+and extract int1 first (`make layout`, `make extracted`). `make crossings` runs the crossing corners and `make
+picture` redraws doc/int1_layout.png.
 
 The sign-off tool `signoff` is needed for both commands (`signoff help`). It judges every bench against the limits
 copied unchanged into signoff/raksigmadelta.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is
-signed off. This release ends with SIGNOFF OPEN: every item that fails is on the pending list, signoff/pending,
-with its reason. Python 3 with NumPy runs the measurement scripts in measure/, and ngspice 45 with the IHP SG13G2
-kit under $PDK_ROOT runs the decks.
+signed off. signoff/int1.toml ends with SIGNOFF PASS. signoff/raksigmadelta.toml ends with SIGNOFF OPEN: every
+item that fails is on the pending list, signoff/pending, with its reason. Python 3 with NumPy runs the measurement
+scripts in measure/, ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT runs the decks, and KLayout, Magic and
+netgen draw, check and extract the layout.
 
 ## Simulation time
 
-CPUTIME
+The bench sdm_rate runs 30 cycles of the modulator at each corner and projects a 300-cycle run. With int1
+extracted and folded it took 19.7 CPU-s at tt (0.66 s a cycle, 3.3 min for 300 cycles) and 21.5 s at ff_cold
+(3.6 min), from `signoff sim signoff/raksigmadelta.toml sdm_rate`. The 26 runs of sdm_dc in CI took 3.4 to 4.3
+CPU minutes each, against 5 minutes allowed, while eight ran side by side. `make test` took 1028 s on 8 cores in
+the CI run of this release, both configurations side by side.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | spice/ | one cell a file: ota1, cmfb1, ota2, cmfb2, sc1, sc2, comparator, clkgen, dacdrv, bias, and the parents int1, int2, sdm2 |
-| benches/ | ngspice decks, one a bench |
-| measure/ | the measurements that the benches' post scripts run |
+| layout/ | int1.py, the layout of the first integrator; fold.py, which folds the extracted fingers; picture.py |
+| benches/ | ngspice decks, one a bench, and crossings.toml with the crossing corners |
+| measure/ | the measurements that the benches' post scripts run, and the command bench ota1_ac with its loop break |
 | tests/ | unit tests of the measurements, and planted faults in tests/faults/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review and one note for each design failure met |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| doc/ | the design review, the crossing runs, the layout picture and one note for each design failure met |
