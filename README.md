@@ -136,7 +136,7 @@ netgen draw, check and extract the layout.
 The bench sdm_rate runs 30 cycles of the modulator at each corner and projects a 300-cycle run. With int1
 extracted and folded it took 19.7 CPU-s at tt (0.66 s a cycle, 3.3 min for 300 cycles) and 21.5 s at ff_cold
 (3.6 min), from `signoff sim signoff/raksigmadelta.toml sdm_rate`. The 26 runs of sdm_dc in CI took 3.4 to 4.3
-CPU minutes each, against 5 minutes allowed, while eight ran side by side. `make test` took 1028 s on 8 cores in
+CPU minutes each, against 5 minutes allowed, while eight ran side by side. `make test` took 1015 s on 8 cores in
 the CI run of this release, both configurations side by side.
 
 ## Files
