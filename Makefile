@@ -50,3 +50,18 @@ extracted: layout
 
 picture: layout
 	$(KLAYOUT) layout/picture.py
+
+# the transistor modulator against the model over two periods of a -3 dBFS sine, about 40 CPU minutes at tt,
+# outside CI; SINE_CYCLES=640 gives a short run
+.PHONY: sine
+sine: extracted
+	signoff sim benches/sine.toml sine --corner tt --samples 0 --out build/sine
+
+# the datasheet's curves from the model, outside CI; make plots draws them into doc/
+.PHONY: curves plots
+curves: extracted
+	signoff sim benches/curves.toml levels model_sndr model_ideal --corner tt --samples 0 --out build/curves
+
+plots:
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/plots.py

@@ -74,14 +74,15 @@ first circuit, its sdm_dc waveforms and the plan for drawing int1.
      - moderate
      - The stimuli are fixed (a -20 dBFS tone and power averaged over 32 start phases), and the clipping rows became
        one knee row between 1.3 and 1.8 full scales.
-     - rows qnoise and clip_knee, with the estimator tests (not built yet)
+     - rows qnoise and clip_knee (model_ideal), with the sine-fit tests in tests/test_sinefit.py
    * - R9
      - The decimator output wraps. A sinc3 by 128 has a gain of 2^21, so an input held at +0.4 V (all ones after a
        few hundred cycles) sums to +2097152, which a 22-bit two's complement word reads as negative full scale.
      - serious
      - The decimator keeps 23-bit sums and saturates the result to 22 bits, bs maps to +1 and 0 to -1, and its bench
        adds all-ones and all-zeros streams.
-     - pending: the decimator is not built yet
+     - row decimator_bench (held ones read +2097151, held zeros -2097152), and the planted fault
+       decimator_sum_narrow, whose 22-bit sums wrap and fail that row
    * - R10
      - The drawn first integrator is never checked as a whole. Its leaves pass DRC and LVS, but a layout that swaps
        vgp and vgn between sc1 and ota1, or couples the long virtual-ground wires to the outputs, is joined by ideal

@@ -1,0 +1,8 @@
+# the clock is propagated from here on
+set ::clock_tree_built 1
+source $::env(DECIMATOR_SDC)
+
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose

@@ -1,0 +1,299 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from model.modulator import Comparator, Integrator, Noise
+from . import comparator, settle
+from .loopbreak import break_cell
+from .ota1_ac import PORTS
+from .waveform import MeasureError, crossings, read, time_column
+
+ERROR_PATTERN = re.compile(r"(?im)^.*(error|timestep too small|singular matrix|aborted|no such vector).*$")
+INCLUDE = re.compile(r"(?i)^\s*\.include\s+(\S+)")
+DRAWN = {"int1.spice"}
+# capacitor ratios and sampling capacitors of the two integrators
+RATIO = 0.5
+SAMPLING_FARAD = (1.5e-12, 0.25e-12)
+# amplifier outputs held in the clocked run, released for the static sweeps
+OUTPUTS = ("outp", "outn", "out2p", "out2n")
+# common-mode controls of the amplifiers, servoed during the sweeps
+CONTROLS = ("cmc_gate", "cmc2")
+# A PMOS second stage on each control pulls the common mode down as the control rises, so the servo adds the
+# common-mode error with a positive gain.
+SERVOS = """
+vservo1_cm servo1_cm 0 dc 0
+vservo1_control servo1_control 0 dc 0
+bservo1 servo1 0 v = v(servo1_control) + 10*((v(outp)+v(outn))/2 - v(servo1_cm))
+rservo1 servo1 cmc_gate 1e15
+vservo2_cm servo2_cm 0 dc 0
+vservo2_control servo2_control 0 dc 0
+bservo2 servo2 0 v = v(servo2_control) + 10*((v(out2p)+v(out2n))/2 - v(servo2_cm))
+rservo2 servo2 cmc2 1e15
+"""
+# differential input sweeps of the amplifiers, wide enough to drive both outputs into their rails
+SWEEP_V = {1: (20e-3, 20e-6), 2: (30e-3, 50e-6)}
+# settling error bands of the step, for the time constant
+BANDS = (0.1, 0.001)
+# the .noise sweep starts where the held extraction is free of leakage doublets (see benches/ota1_ac.sp)
+NOISE_FROM_HZ = 100.0
+NOISE_TO_HZ = 1e9
+BAND_HZ = 10e3
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set, so this is not a signoff run")
+    return value
+
+
+def corner():
+    """Header, drawn netlist, run folder and temperature of the signoff run."""
+    folder = Path(environment("SIGNOFF_DIR"))
+    return {"folder": folder, "header": environment("SIGNOFF_HEADER"), "netlist": environment("SIGNOFF_NETLIST"),
+            "kelvin": float(environment("SIGNOFF_TEMP")) + 273.15}
+
+
+def expand(path, netlist, seen):
+    """Lines of a project file with its project includes inlined once each, and the drawn cell's schematic
+    replaced by the signed-off netlist."""
+    path = path.resolve()
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = []
+    for line in path.read_text().splitlines():
+        found = INCLUDE.match(line)
+        if not found:
+            lines.append(line)
+            continue
+        target = (path.parent / found.group(1)).resolve()
+        if target in seen:
+            continue
+        seen.add(target)
+        if target.name in DRAWN:
+            lines.append(f".include {netlist}")
+        elif target.is_file() and Path.cwd().resolve() in target.parents:
+            lines.extend(expand(target, netlist, seen))
+        else:
+            lines.append(f".include {target}")
+    return lines
+
+
+def deck(path, header, netlist, replace=()):
+    """A project deck ready to run: title, corner header, then the body with includes resolved. replace maps a
+    line pattern to its substitute, and every pattern must match."""
+    title, *body = expand(Path(path), netlist, set())
+    text = "\n".join(body)
+    for pattern, substitute in replace:
+        text, count = re.subn(pattern, substitute, text, flags=re.M | re.S)
+        if count == 0:
+            raise MeasureError(f"{path} no longer holds '{pattern}'")
+    return "\n".join([title, f".include {header}", text, ""])
+
+
+def simulate(folder, name, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited with {result.returncode}; see {log}")
+    if found := ERROR_PATTERN.search(output):
+        raise MeasureError(f"ngspice reported '{found.group(0).strip()}'; see {log}")
+
+
+CURVES_CONTROL = """
+.control
+set wr_singlescale
+set wr_vecnames
+run
+
+* hold every floating node at its level at the end of a phase 2
+alter vclk_hold dc = 0
+let late = time gt 6443n
+let sample = length(time) - length(time)*mean(late)
+foreach node vgp vgn outp outn cmc_gate vg2p vg2n out2p out2n cmc2
+  let held = v($node)[sample]
+  alter vh_$node dc = $&held
+  set held_$node = $&held
+end
+
+* noise at the virtual grounds, which follow the amplifier's input noise inside the loop bandwidth
+noise v(vgp,vgn) vinjp dec 20 {noise_from} {noise_to}
+setplot noise1
+wrdata noise.txt onoise_spectrum
+
+* static curve of each amplifier: its outputs released, their common mode servoed to the held level in place of
+* the switched-capacitor cmfb, which does nothing at DC, and its input swept about zero difference
+let cm = ($held_outp + $held_outn)/2
+alter vservo1_cm dc = $&cm
+alter vservo1_control dc = $held_cmc_gate
+alter rh_outp = 1e15
+alter rh_outn = 1e15
+alter rh_cmc_gate = 1e15
+alter rservo1 = 1m
+let low = $held_vgn - {span1}
+let high = $held_vgn + {span1}
+dc vh_vgp $&low $&high {step1}
+wrdata curve1.txt v(outp) v(outn) v(vgp) v(vgn)
+alter rh_outp = 1m
+alter rh_outn = 1m
+alter rh_cmc_gate = 1m
+alter rservo1 = 1e15
+
+let cm = ($held_out2p + $held_out2n)/2
+alter vservo2_cm dc = $&cm
+alter vservo2_control dc = $held_cmc2
+alter rh_out2p = 1e15
+alter rh_out2n = 1e15
+alter rh_cmc2 = 1e15
+alter rservo2 = 1m
+let low = $held_vg2n - {span2}
+let high = $held_vg2n + {span2}
+dc vh_vg2p $&low $&high {step2}
+wrdata curve2.txt v(out2p) v(out2n) v(vg2p) v(vg2n)
+.endc
+.end
+"""
+
+STEP_CONTROL = """
+.save v(clk) v(outp) v(outn)
+.tran 0.2n {10*period+long+100n} 0 1n
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt v(clk) v(outp) v(outn)
+.endc
+.end
+"""
+
+
+def curves_deck(root, header, netlist, folder):
+    """benches/ota1_ac.sp with its analyses replaced: each amplifier's output held through a resistor that the
+    sweeps open."""
+    subckt, broken = break_cell(Path(netlist).read_text(errors="replace"))
+    if len(broken.ports) != PORTS:
+        raise MeasureError(f"the broken first integrator has {len(broken.ports)} ports, not {PORTS}")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "int1_broken.spice").write_text(subckt)
+    replace = [(rf"^lh_{node} {node} h_{node} 1e12$", f"lh_{node} {node} r_{node} 1e12\nrh_{node} r_{node} h_{node} 1m")
+               for node in (*OUTPUTS, *CONTROLS)]
+    replace.append((r"^\.option rshunt=1e12$", ".option rshunt=1e12\n" + SERVOS))
+    # the noise analysis writes nothing while a .save list stands
+    replace.append((r"^\.save [^\n]*(\n\+[^\n]*)*", ""))
+    replace.append((r"^\.control$.*", CURVES_CONTROL.format(
+        noise_from=NOISE_FROM_HZ, noise_to=NOISE_TO_HZ, span1=SWEEP_V[1][0], step1=SWEEP_V[1][1],
+        span2=SWEEP_V[2][0], step2=SWEEP_V[2][1])))
+    text = deck(root / "benches/ota1_ac.sp", header, netlist, replace)
+    return text.replace(f".include {header}", f".include {header}\n.include int1_broken.spice\n.param vicm=0", 1)
+
+
+def static_curve(columns, outputs, inputs):
+    """Output levels and the input error that holds each, from an open-loop DC sweep; the error is zero at zero
+    output, and only the part where the output still rises with the input is kept."""
+    vout = columns[f"v({outputs[0]})"] - columns[f"v({outputs[1]})"]
+    vin = columns[f"v({inputs[1]})"] - columns[f"v({inputs[0]})"]
+    order = np.argsort(vin)
+    vin, vout = vin[order], vout[order]
+    if vout[0] > 0 or vout[-1] < 0:
+        raise MeasureError(f"the sweep of {outputs[0]} does not cross zero output ({vout[0]:.3g} to {vout[-1]:.3g} V)")
+    slope = np.diff(vout)
+    # the rails, where the output no longer moves by a thousandth of its steepest step
+    rising = slope > 1e-3 * slope.max()
+    centre = int(np.searchsorted(vout, 0.0))
+    first = centre - 1
+    while first > 0 and rising[first - 1]:
+        first -= 1
+    last = centre
+    while last < len(rising) and rising[last - 1]:
+        last += 1
+    vin, vout = vin[first:last], vout[first:last]
+    if len(vout) < 10 or np.any(np.diff(vout) <= 0):
+        raise MeasureError(f"the sweep of {outputs[0]} holds no rising range around zero output")
+    offset = float(np.interp(0.0, vout, vin))
+    return vout, vin - offset
+
+
+def noise_estimate(columns):
+    """In-band and total input noise of OTA1 (V^2) from the .noise spectrum at its virtual grounds."""
+    frequency, density = columns["frequency"], columns["onoise_spectrum"]
+    if frequency[0] > NOISE_FROM_HZ * 1.01 or frequency[-1] < NOISE_TO_HZ * 0.99:
+        raise MeasureError("the noise spectrum does not span its sweep")
+    power = density ** 2
+    band = frequency <= BAND_HZ
+    return float(np.trapezoid(power[band], frequency[band])), float(np.trapezoid(power, frequency))
+
+
+def step_response(columns):
+    """Settling time constant and slew rate of the first integrator from its step in a long phase 2."""
+    time = time_column(columns)
+    output = columns["v(outp)"] - columns["v(outn)"]
+    figures = settle.settle_time(time, columns["v(clk)"], output)
+    clock = columns["v(clk)"]
+    falling = crossings(time, clock, clock.max() / 2, rising=False)
+    rising = crossings(time, clock, clock.max() / 2, rising=True)
+    phases = [(begin, rising[rising > begin][0]) for begin in falling if np.any(rising > begin)]
+    start = max(phases, key=lambda phase: phase[1] - phase[0])[0]
+    inside = (time >= start) & (time <= start + 300e-9)
+    window_time, window = time[inside], output[inside]
+    error = np.abs(window - figures["final_v"])
+    step = abs(figures["step_v"])
+    entered = []
+    for band in BANDS:
+        outside = np.nonzero(error > band * step)[0]
+        if len(outside) == 0 or outside[-1] + 1 >= len(window_time):
+            raise MeasureError(f"the step does not settle into {band:g} of its size")
+        entered.append(window_time[outside[-1] + 1])
+    tau = (entered[1] - entered[0]) / math.log(BANDS[0] / BANDS[1])
+    slew = float(np.max(np.abs(np.gradient(window, window_time))))
+    if tau <= 0 or slew <= 0:
+        raise MeasureError("the step gives no time constant or slew rate")
+    return {"tau_ns": tau * 1e9, "slew_v_per_us": slew * 1e-6, "settle_ns": figures["settle_ns"]}
+
+
+def blocks(root, folder, header, netlist, kelvin):
+    """Model parameters of the corner from its own block runs: the amplifiers' static curves and OTA1's noise,
+    the first integrator's step, and the comparator."""
+    folder = Path(folder)
+    simulate(folder / "curves", "curves", curves_deck(root, header, netlist, folder / "curves"))
+    curve1 = static_curve(read(folder / "curves/curve1.txt"), ("outp", "outn"), ("vgp", "vgn"))
+    curve2 = static_curve(read(folder / "curves/curve2.txt"), ("out2p", "out2n"), ("vg2p", "vg2n"))
+    in_band, total = noise_estimate(read(folder / "curves/noise.txt"))
+
+    simulate(folder / "step", "step", deck(root / "benches/int1_step.sp", header, netlist,
+                                           [(r"^\.save .*", STEP_CONTROL)]))
+    step = step_response(read(folder / "step/step.txt"))
+
+    simulate(folder / "comp", "comp", deck(root / "benches/comp.sp", header, netlist))
+    decision = comparator.measure(folder / "comp")
+
+    first = Integrator(RATIO, *curve1, SAMPLING_FARAD[0], step["tau_ns"] * 1e-9, step["slew_v_per_us"] * 1e6)
+    second = Integrator(RATIO, *curve2, SAMPLING_FARAD[1])
+    quantizer = Comparator(decision["offset_mv"] * 1e-3, decision["hysteresis_mv"] * 1e-3)
+    # OTA1 noise, an estimate: each phase 2 samples the whole spectrum at the virtual grounds onto Ci1, where its
+    # wideband part aliases as white noise and its in-band part (flicker) stays in band
+    ota = (total - in_band) + in_band * 128
+    noise = Noise(Noise.switched(SAMPLING_FARAD[0], kelvin) + ota, Noise.switched(SAMPLING_FARAD[1], kelvin))
+    figures = {
+        "ota1_gain_db": 20 * math.log10(float(np.interp(0.0, curve1[0], first.gain()))),
+        "ota2_gain_db": 20 * math.log10(float(np.interp(0.0, curve2[0], second.gain()))),
+        "ota1_gain_at_06_db": 20 * math.log10(float(np.interp(0.6, curve1[0], first.gain()))),
+        "ota2_gain_at_06_db": 20 * math.log10(float(np.interp(0.6, curve2[0], second.gain()))),
+        "clip1_v": first.clip,
+        "clip2_v": second.clip,
+        "tau1_ns": step["tau_ns"],
+        "slew1_v_per_us": step["slew_v_per_us"],
+        "comp_offset_mv": decision["offset_mv"],
+        "comp_hysteresis_mv": decision["hysteresis_mv"],
+        "ota1_noise_in_band_uv": math.sqrt(in_band) * 1e6,
+        "ota1_noise_total_uv": math.sqrt(total) * 1e6,
+    }
+    return (first, second, quantizer, noise), figures

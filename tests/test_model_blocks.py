@@ -1,0 +1,95 @@
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from measure.model_blocks import deck, expand, noise_estimate, static_curve, step_response
+from measure.waveform import MeasureError
+
+
+def sweep(gain, offset=1e-3, rail=1.1, swap=False, centre=None):
+    vin = np.linspace(-6e-3, 6e-3, 601) + (offset if centre is None else centre)
+    vout = rail * np.tanh(gain * (vin - offset) / rail)
+    plus, minus = 0.3 - vin / 2, 0.3 + vin / 2
+    if swap:
+        plus, minus = minus, plus
+    return {"v(outp)": 0.6 + vout / 2, "v(outn)": 0.6 - vout / 2, "v(vgp)": plus, "v(vgn)": minus}
+
+
+class StaticCurveTest(unittest.TestCase):
+    def test_gain_and_offset(self):
+        output, error = static_curve(sweep(4000.0), ("outp", "outn"), ("vgp", "vgn"))
+        self.assertAlmostEqual(float(np.interp(0.0, output, error)), 0.0, delta=1e-9)
+        gain = np.gradient(output, error)
+        self.assertAlmostEqual(float(np.interp(0.0, output, gain)) / 4000, 1.0, delta=0.01)
+        # tanh: the slope at 0.55 V of a 1.1 V rail is 0.75 of its peak
+        self.assertAlmostEqual(float(np.interp(0.55, output, gain)) / 4000, 0.75, delta=0.02)
+        self.assertTrue(np.all(np.diff(output) > 0))
+
+    def test_half_the_gain_is_seen(self):
+        output, error = static_curve(sweep(2000.0), ("outp", "outn"), ("vgp", "vgn"))
+        self.assertAlmostEqual(float(np.interp(0.0, output, np.gradient(output, error))) / 2000, 1.0, delta=0.01)
+
+    def test_inputs_swapped_fail(self):
+        with self.assertRaises(MeasureError):
+            static_curve(sweep(4000.0, swap=True), ("outp", "outn"), ("vgp", "vgn"))
+
+    def test_sweep_that_misses_zero_fails(self):
+        with self.assertRaises(MeasureError):
+            static_curve(sweep(4000.0, offset=20e-3, centre=0.0), ("outp", "outn"), ("vgp", "vgn"))
+
+
+class NoiseTest(unittest.TestCase):
+    def test_flat_density(self):
+        frequency = np.logspace(2, 9, 141)
+        in_band, total = noise_estimate({"frequency": frequency, "onoise_spectrum": np.full(141, 10e-9)})
+        self.assertAlmostEqual(in_band / (1e-16 * (1e4 - 1e2)), 1.0, delta=0.01)
+        self.assertAlmostEqual(total / (1e-16 * (1e9 - 1e2)), 1.0, delta=0.01)
+
+    def test_short_sweep_fails(self):
+        frequency = np.logspace(2, 6, 81)
+        with self.assertRaises(MeasureError):
+            noise_estimate({"frequency": frequency, "onoise_spectrum": np.full(81, 10e-9)})
+
+
+def step_record(tau, initial=-0.2, final=0.2):
+    time = np.arange(0, 3e-6, 0.2e-9)
+    clock = np.where(((time > 200e-9) & (time < 400e-9)) | ((time > 600e-9) & (time < 2800e-9)), 0.0, 1.2)
+    output = np.where(time < 600e-9, initial, final - (final - initial) * np.exp(-(time - 600e-9) / tau))
+    return {"time": time, "v(clk)": clock, "v(outp)": 0.6 + output / 2, "v(outn)": 0.6 - output / 2}
+
+
+class StepTest(unittest.TestCase):
+    def test_time_constant_and_slew(self):
+        for tau in (5e-9, 10e-9):
+            found = step_response(step_record(tau))
+            self.assertAlmostEqual(found["tau_ns"] / (tau * 1e9), 1.0, delta=0.03)
+            self.assertAlmostEqual(found["slew_v_per_us"] / (0.4 / tau * 1e-6), 1.0, delta=0.08)
+
+    def test_wrong_step_fails(self):
+        with self.assertRaises(MeasureError):
+            step_response(step_record(10e-9, initial=0.2, final=-0.2))
+
+
+class DeckTest(unittest.TestCase):
+    def test_includes_and_the_drawn_cell(self):
+        with tempfile.TemporaryDirectory(dir=Path.cwd()) as folder:
+            folder = Path(folder)
+            (folder / "int1.spice").write_text(".subckt int1 a\n.ends\n")
+            (folder / "parent.spice").write_text(".include int1.spice\n.include leaf.spice\n")
+            (folder / "leaf.spice").write_text("* leaf\n")
+            (folder / "run.sp").write_text("title\n.include parent.spice\n.include leaf.spice\n.param vin=0.28\n")
+            lines = expand(folder / "run.sp", "/drawn/int1.spice", set())
+            self.assertEqual(lines, ["title", ".include /drawn/int1.spice", "* leaf", ".param vin=0.28"])
+            text = deck(folder / "run.sp", "/corner.spice", "/drawn/int1.spice", [(r"^\.param vin=\S+$", ".param vin=-0.28")])
+            self.assertTrue(text.startswith("title\n.include /corner.spice\n"))
+            self.assertIn(".param vin=-0.28", text)
+            with self.assertRaises(MeasureError):
+                deck(folder / "run.sp", "/corner.spice", "/drawn/int1.spice", [(r"^\.param vout=\S+$", "")])
+            with self.assertRaises(MeasureError):
+                deck(folder / "missing.sp", "/corner.spice", "/drawn/int1.spice")
+
+
+if __name__ == "__main__":
+    unittest.main()
