@@ -10,7 +10,7 @@ from model.modulator import Comparator, Integrator, Noise
 from . import comparator, settle
 from .loopbreak import break_cell
 from .ota1_ac import PORTS
-from .waveform import MeasureError, crossings, read, time_column
+from .waveform import MeasureError, crossings, read, time_column, value_at
 
 ERROR_PATTERN = re.compile(r"(?im)^.*(error|timestep too small|singular matrix|aborted|no such vector).*$")
 INCLUDE = re.compile(r"(?i)^\s*\.include\s+(\S+)")
@@ -36,6 +36,11 @@ rservo2 servo2 cmc2 1e15
 """
 # differential input sweeps of the amplifiers, wide enough to drive both outputs into their rails
 SWEEP_V = {1: (20e-3, 20e-6), 2: (30e-3, 50e-6)}
+# The comparator's trip points for the model come from a staircase of 10 mV steps across +-205 mV, so that a
+# comparator whose memory spans tens of millivolts is still characterised. The steps fall on odd multiples of
+# 5 mV, so a comparator without offset or memory reads zero. In the model at tt, 50 mV of hysteresis cost
+# 1.3 dB of SNDR (8 start phases).
+WIDE_STAIRCASE = [(r"^\.param span=0\.5125m$", ".param span=205m")]
 # settling error bands of the step, for the time constant
 BANDS = (0.1, 0.001)
 # the .noise sweep starts where the held extraction is free of leakage doublets (see benches/ota1_ac.sp)
@@ -259,6 +264,31 @@ def step_response(columns):
     return {"tau_ns": tau * 1e9, "slew_v_per_us": slew * 1e-6, "settle_ns": figures["settle_ns"]}
 
 
+def trip(inputs, decided, before):
+    """Input midway between the last step that kept the decision before and the first that changed it."""
+    changes = np.nonzero(np.diff(decided))[0]
+    if decided[0] != before or len(changes) != 1:
+        raise MeasureError(f"the staircase after {before} decisions has no single trip point within its span")
+    return (inputs[changes[0]] + inputs[changes[0] + 1]) / 2
+
+
+def trip_points(columns):
+    """Offset and hysteresis (V) of the comparator from the staircase that follows its resolve tests."""
+    time = time_column(columns)
+    supply = float(np.median(columns["v(vdd)"]))
+    rising, ends = comparator.clock_phases(time, columns["v(phi1e)"], supply)
+    inputs = value_at(time, columns["v(srcp)"] - columns["v(srcn)"], rising)
+    decided = comparator.decisions(time, columns["v(q)"], columns["v(qb)"], supply, rising, ends)
+    first = max(comparator.resolve_tests(inputs).values()) + 1
+    inputs, decided = inputs[first:], decided[first:]
+    top = int(np.argmax(inputs))
+    if top < 2 or len(inputs) - top < 3:
+        raise MeasureError("the staircase does not rise and then fall")
+    up = trip(inputs[: top + 1], decided[: top + 1], 0)
+    down = trip(inputs[top:], decided[top:], 1)
+    return {"offset_mv": (up + down) / 2 * 1e3, "hysteresis_mv": (up - down) * 1e3}
+
+
 def blocks(root, folder, header, netlist, kelvin):
     """Model parameters of the corner from its own block runs: the amplifiers' static curves and OTA1's noise,
     the first integrator's step, and the comparator."""
@@ -272,8 +302,8 @@ def blocks(root, folder, header, netlist, kelvin):
                                            [(r"^\.save .*", STEP_CONTROL)]))
     step = step_response(read(folder / "step/step.txt"))
 
-    simulate(folder / "comp", "comp", deck(root / "benches/comp.sp", header, netlist))
-    decision = comparator.measure(folder / "comp")
+    simulate(folder / "comp", "comp", deck(root / "benches/comp.sp", header, netlist, WIDE_STAIRCASE))
+    decision = trip_points(read(folder / "comp/comp.txt", comparator.NAMES))
 
     first = Integrator(RATIO, *curve1, SAMPLING_FARAD[0], step["tau_ns"] * 1e-9, step["slew_v_per_us"] * 1e6)
     second = Integrator(RATIO, *curve2, SAMPLING_FARAD[1])

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.model_blocks import deck, expand, noise_estimate, static_curve, step_response
+from measure.model_blocks import deck, expand, noise_estimate, static_curve, step_response, trip
 from measure.waveform import MeasureError
 
 
@@ -70,6 +70,23 @@ class StepTest(unittest.TestCase):
     def test_wrong_step_fails(self):
         with self.assertRaises(MeasureError):
             step_response(step_record(10e-9, initial=0.2, final=-0.2))
+
+
+class TripTest(unittest.TestCase):
+    def test_both_directions(self):
+        rising = np.arange(-0.02, 0.0201, 0.005)
+        self.assertAlmostEqual(trip(rising, (rising > 0.012).astype(int), 0), 0.0125, places=9)
+        falling = rising[::-1]
+        self.assertAlmostEqual(trip(falling, (falling > -0.012).astype(int), 1), -0.0125, places=9)
+
+    def test_no_single_trip_fails(self):
+        rising = np.arange(-0.02, 0.0201, 0.005)
+        with self.assertRaises(MeasureError):
+            trip(rising, np.zeros(len(rising), dtype=int), 0)
+        with self.assertRaises(MeasureError):
+            trip(rising, np.array([0, 0, 1, 0, 1, 1, 1, 1, 1]), 0)
+        with self.assertRaises(MeasureError):
+            trip(rising, (rising > 0).astype(int), 1)
 
 
 class DeckTest(unittest.TestCase):

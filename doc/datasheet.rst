@@ -1,0 +1,171 @@
+raksigmadelta datasheet
+=======================
+
+raksigmadelta is a second-order switched-capacitor sigma-delta modulator for the acoustic front end of a
+wearable health patch that listens to heart and breath sounds. It is built on IHP SG13G2 with sg13_lv devices,
+runs from 1.2 V, samples a differential input at 2.56 MHz and delivers a 1-bit stream for a 10 kHz band
+(oversampling ratio 128). A sinc3 decimator by 128 in SystemVerilog turns the stream into 22-bit words at
+20 kHz. The loop is the modified second-order architecture of Boser and Wooley (The Design of Sigma-Delta
+Modulation Analog-to-Digital Converters, section II-B). Both integrators are delaying, each is preceded by a gain
+of 0.5, and the 1-bit DAC feeds both::
+
+    V1[n+1] = V1[n] + 0.5 (x[n]  - y[n] Vref)
+    V2[n+1] = V2[n] + 0.5 (V1[n] - y[n] Vref)
+    y[n]    = sign(V2[n])              bs = 1 for y = +1
+
+Full scale is Vref = 0.4 V differential. The ones density of the stream for a DC input x is (1 + x/0.4)/2.
+
+Pins
+----
+
+Modulator (sdm2):
+
+======== ========= ==============================================================================
+pin      direction description
+======== ========= ==============================================================================
+vdd, vss supply    1.08 to 1.32 V
+clk      in        2.56 MHz, 50 % duty, phase 1 follows clk high
+ibias    in        10 uA into the pin, held at an NMOS gate-source voltage
+refp     in        vcm + 0.2 V
+refn     in        vcm - 0.2 V
+vcm      in        vdd/2
+inp, inn in        +-0.4 V differential full scale, common mode vcm +- 50 mV
+bs       out       bitstream, valid a few ns after clk rises, to be sampled on the falling edge of clk
+======== ========= ==============================================================================
+
+Decimator (sinc3_decimator):
+
+======== ========= ==============================================================================
+pin      direction description
+======== ========= ==============================================================================
+clk      in        the modulator clock; every register takes the falling edge
+rst      in        synchronous reset, active high
+bs       in        the modulator's bitstream; 1 counts as +1 and 0 as -1
+data     out       22-bit two's complement word, full scale +-2^21
+valid    out       high for one clock when a new word is on data, every 128 clocks
+======== ========= ==============================================================================
+
+The decimator keeps 23-bit sums, because a sinc3 by 128 has a gain of 2^21 and a held full-scale input sums to
++2^21. The output saturates to the 22-bit range, so a held full-scale input reads +2097151 (all zeros
+-2097152) and never wraps. The first word after reset covers the bits up to 124 clocks after the reset is
+released.
+
+Operating conditions
+--------------------
+
+============================ ======================================
+supply                       1.08 to 1.32 V
+temperature                  -20 to 85 C
+clock                        2.56 MHz, 0.5 ns edges
+bias current                 10 uA
+references                   vcm +- 0.2 V, through 50 Ohm or less
+input                        through 1 kOhm or less a side
+============================ ======================================
+
+The four corners of sign-off are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, passives worst case), ss_hot
+(1.08 V, 85 C, passives worst case) and ff_cold (1.32 V, -20 C, passives best case).
+
+Results
+-------
+
+RESULTS_TABLE
+
+Each figure comes from the CI run named in the README, ``make test``, which runs ``signoff run`` on
+signoff/raksigmadelta.toml and signoff/int1.toml. "int1 extracted" means that the first integrator is simulated
+from Magic's extraction of its layout (fingers folded) and every other cell from its schematic. "model" means the
+Python model in model/ with parameters from block simulations that the same bench made at the same corner, with
+int1 extracted.
+
+The model
+---------
+
+model/modulator.py holds the difference equations above with each impairment as its own term, after section III
+of the paper:
+
+* The amplifier of each integrator holds an output V only with an error e(V) across its inputs. The curve e(V)
+  comes from a DC sweep of OTA1 and OTA2 in their integrators, held at the end of a clocked phase 2, with their
+  outputs free and their common mode servoed to the held level. Charge conservation at the virtual ground,
+  V[n+1] + (1 + Cs/Ci) e(V[n+1]) = V[n] + e(V[n]) + (Cs/Ci) u[n], then gives the finite-gain leak, the gain that
+  falls with swing and the clipping at the ends of the amplifier's range.
+* Settling of the first integrator follows a single-pole loop with a slew rate, both taken from its step in a long
+  phase 2 (time constant from the 10 % and 0.1 % error crossings, slew rate from the steepest slope), over a
+  190 ns transfer. The second integrator settles completely in the model, since no bench measures its step.
+* The comparator decides on V2 with the offset and the hysteresis of its trip points, taken from a staircase of
+  10 mV steps across +-205 mV after the comparator's resolve tests. This resolution is coarse for the
+  comparator itself, whose hysteresis the comp bench resolves to 0.025 mV, but 50 mV of hysteresis cost the model
+  only 1.3 dB of SNDR at tt.
+* kT/C noise of both sampling capacitors, both phases and both sides (4 kT/Cs per sample), is added at the input
+  of each integrator at the corner's temperature.
+* OTA1 noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in
+  transient. The .noise spectrum at the virtual grounds of the held phase-2 integrator, from 100 Hz to 1 GHz, is
+  taken as sampled onto Ci1 each cycle: its part above 10 kHz aliases as white noise and its in-band part stays
+  in band. Noise below 100 Hz is left out, where the held extraction shows leakage doublets.
+
+SNDR, SNR and SFDR come from model/sinefit.py. It fits a sine with DC and harmonics up to the ninth to the
+bitstream, weighted by a Hann window, and sums the residual's Hann periodogram up to 10 kHz. Its tests hold its own
+error on second-order shaped noise to about -0.06 dB. Every model figure is a mean over the 32 start phases of
+tests/cases/start_phases.txt, 2^18 samples each. The dynamic range follows AES17: the noise under a -60 dBFS tone
+against a full-scale sine (0.08 V^2).
+
+Curves
+------
+
+.. image:: spectrum.png
+
+The output spectrum of the model at tt for a -3 dBFS 1 kHz tone, one start phase.
+
+.. image:: sndr_level.png
+
+SNDR and SNR of the model at tt against input level.
+
+.. image:: clipping.png
+
+Noise and SNDR of the ideal model for a -1 dBFS tone against the level at which both integrators clip, beside the
+architecture study's points.
+
+The three curves are drawn by ``make curves plots``: doc/plots.py reads the runs of ``signoff sim
+benches/curves.toml levels model_sndr model_ideal --corner tt`` under build/curves. CURVES_RUN
+
+.. image:: int1_layout.png
+
+The drawn first integrator (``make picture``), 206 by 360 um.
+
+What changed at 1.2 V
+---------------------
+
+The original design ran from 5 V with a 4 V differential full scale. At 1.2 V every part of the budget was set
+again.
+
+============================ ============================ =======================================================
+quantity                     5 V original                 this design
+============================ ============================ =======================================================
+reference and full scale     4 V differential             0.8 V peak to peak differential (Vref 0.4 V)
+sampling capacitors          1 pF                         Cs1 = 1.5 pF, Ci1 = 3.0 pF, Cs2 = 0.25 pF, Ci2 = 0.5 pF
+amplifier                    class AB, single stage       two-stage Miller, PMOS input, switched-capacitor CMFB
+integrator clipping budget   6 V output swing             +-0.68 V differential, +-0.34 V a side
+============================ ============================ =======================================================
+
+The reference
+  Two stacked devices and an output swing of 1.7 times full scale must fit in 1.08 V, the lowest supply. A
+  reference of vcm +- 0.2 V (0.4 V differential) puts 1.7 times full scale at +-0.68 V differential, +-0.34 V
+  a side about vcm.
+
+The capacitors
+  With full scale down by a factor of five, the signal power falls by 14 dB, so kT/C sets the first sampling
+  capacitor. 4kT/(Cs1 OSR) is 1.03e-10 V^2 at 85 C with Cs1 = 1.5 pF, a third of the noise budget at -3 dBFS.
+  The second integrator's noise is shaped by the first, so its capacitors are six times smaller. All are built
+  from 250 fF cap_cmim units in a common centroid.
+
+The amplifier
+  A single stage cannot give 60 dB of gain with 0.68 V of swing at 1.08 V. Each amplifier is a two-stage Miller
+  OTA with a PMOS input pair at vcmi = vdd/4, a nulling resistor in series with each Miller capacitor, a local
+  common-mode loop on the first stage and a switched-capacitor CMFB on the second. OTA2 is OTA1 scaled by 1/4.
+
+The clipping budget
+  Read from the paper (section II-B and Fig. 4), clipping costs under 1 dB from about 1.7 times full scale. The integrators are therefore sized to swing +-0.68 V, 1.7 times the 0.4 V full scale, and the rows
+  swing1 and swing2 hold them there for DC inputs of +-0.28 V.
+
+Limits and open items
+---------------------
+
+OPEN_ITEMS
