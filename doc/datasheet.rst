@@ -91,7 +91,7 @@ of the paper:
   phase 2 (time constant from the 10 % and 0.1 % error crossings, slew rate from the steepest slope), over a
   190 ns transfer. The second integrator settles completely in the model, since no bench measures its step.
 * The comparator decides on V2 with the offset and the hysteresis of its trip points, taken from a staircase of
-  10 mV steps across +-205 mV after the comparator's resolve tests. This resolution is coarse for the
+  20 mV steps across +-410 mV after the comparator's resolve tests. This resolution is coarse for the
   comparator itself, whose hysteresis the comp bench resolves to 0.025 mV, but 50 mV of hysteresis cost the model
   only 1.3 dB of SNDR at tt.
 * kT/C noise of both sampling capacitors, both phases and both sides (4 kT/Cs per sample), is added at the input
@@ -124,11 +124,36 @@ Noise and SNDR of the ideal model for a -1 dBFS tone against the level at which 
 architecture study's points.
 
 The three curves are drawn by ``make curves plots``: doc/plots.py reads the runs of ``signoff sim
-benches/curves.toml levels model_sndr model_ideal --corner tt`` under build/curves. CURVES_RUN
+benches/curves.toml levels model_sndr model_ideal --corner tt`` under build/curves. The run drawn here
+printed a peak SNDR of 77.46 dB at -1 dBFS (levels), an SNDR of 77.25 dB at -3 dBFS (model_sndr), and a
+quantization noise 0.585 dB above the formula with a clipping knee at 1.5 full scales (model_ideal).
+
+The ideal model follows the architecture study at 1.2 full scales, where clipping costs 45.0 dB of SNDR against
+the study's 45 dB, and it loses under 1 dB of SNR from 1.5 full scales on, which the row clip_knee holds. Between
+1.5 and 1.6 full scales it differs: clipping there lowers the mean in-band noise by 0.5 to 3 dB and costs 0.9 to
+2.0 dB of SNDR through distortion, where the study has 3 to 15 dB at 1.5 full scales and about 1.5 dB at 1.6. The
+knee measured on SNDR instead of noise would lie at 1.8 full scales.
 
 .. image:: int1_layout.png
 
 The drawn first integrator (``make picture``), 206 by 360 um.
+
+The decimator in silicon
+------------------------
+
+rtl/sinc3_decimator.sv holds three integrators at the modulator rate in 23-bit wrapping arithmetic, a counter of
+128 clocks, three combs at the word rate and the saturation to 22 bits. Its bench (``python3 -m
+measure.decimator``) feeds it the ideal model's bitstreams for 1 kHz tones at -3 and -1 dBFS, an all-ones and an
+all-zeros stream, and compares every word with the model's own decimation in model/decimator.py. A second
+testbench holds bs unknown through the reset and counts every unknown output bit after it. flow/ takes the
+decimator through the kit's stock OpenROAD flow (ihp-sg13g2, repaired at the slow and fast corners) on a die of
+260 by 260 um, and flow/slack.tcl times the routed design with the flow's extracted parasitics at each corner
+alone, with a 5 % derate on both edges. FLOW_RESULT
+
+The transistor sine run
+-----------------------
+
+SINE_RUN
 
 What changed at 1.2 V
 ---------------------

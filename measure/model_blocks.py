@@ -36,11 +36,11 @@ rservo2 servo2 cmc2 1e15
 """
 # differential input sweeps of the amplifiers, wide enough to drive both outputs into their rails
 SWEEP_V = {1: (20e-3, 20e-6), 2: (30e-3, 50e-6)}
-# The comparator's trip points for the model come from a staircase of 10 mV steps across +-205 mV, so that a
-# comparator whose memory spans tens of millivolts is still characterised. The steps fall on odd multiples of
-# 5 mV, so a comparator without offset or memory reads zero. In the model at tt, 50 mV of hysteresis cost
+# The comparator's trip points for the model come from a staircase of 20 mV steps across +-410 mV, so that a
+# comparator whose memory spans hundreds of millivolts is still characterised. The steps fall on odd multiples of
+# 10 mV, so a comparator without offset or memory reads zero. In the model at tt, 50 mV of hysteresis cost
 # 1.3 dB of SNDR (8 start phases).
-WIDE_STAIRCASE = [(r"^\.param span=0\.5125m$", ".param span=205m")]
+WIDE_STAIRCASE = [(r"^\.param span=0\.5125m$", ".param span=410m")]
 # settling error bands of the step, for the time constant
 BANDS = (0.1, 0.001)
 # the .noise sweep starts where the held extraction is free of leakage doublets (see benches/ota1_ac.sp)

@@ -15,8 +15,10 @@ input x is (1 + x/0.4)/2.
 Every block is a hand-written SPICE subcircuit on the kit's transistors, resistors and capacitors. The first
 integrator (ota1, cmfb1 and sc1 under their parent int1) is drawn, passes DRC and LVS, and is simulated from its
 extraction in every bench that holds it. The rest of the modulator is simulated from its schematics, at the four
-corners of the specification and with mismatch where the rows ask for it. The Python model, the sinc3 decimator and
-the datasheet are not built yet.
+corners of the specification and with mismatch where the rows ask for it. A Python model of the loop, with the
+errors and noise of its blocks taken from block simulations at each corner, gives the SNDR, and a sinc3 decimator
+by 128 in SystemVerilog turns the bitstream into 22-bit words at 20 kHz. doc/datasheet.rst is the reference
+manual.
 
 ## Block diagram
 
@@ -35,6 +37,8 @@ the datasheet are not built yet.
                           +-------------+
  clk ---> clkgen ---> phi1 phi1b phi1e phi2 phi2b phi2e (non-overlapping, early phases on the top-plate switches)
  ibias -> bias -----> ibn1 (10 uA), ibn2 (2.5 uA), vcmi (vdd/4)
+
+ bs, clk, rst ---> sinc3_decimator (rtl/) ---> data[21:0], valid (20 kHz words)
 ```
 
 ## Pins
@@ -120,6 +124,12 @@ a layout fault, vgp and vgn swapped between sc1 and ota1, which LVS catches.
     make sim     # the modulator at tt at a DC input of +0.28 V (VIN=-0.28 for the other): density, swings, power
     make test    # the project's own tests, then signoff run on each configuration in signoff/
 
+Longer runs outside CI, each recorded in doc/datasheet.rst with what it printed:
+
+    make sine          # 2,560 cycles of the transistor modulator with a -3 dBFS tone, against the model
+    make curves plots  # the model's spectrum, SNDR against level and clipping curves, drawn into doc/
+    make crossings     # the shortest bench of each block at the crossings of the ranges
+
 `make test` is what CI runs (`.ci/run`, which installs what it uses and then prints signoff/pending). Both draw
 and extract int1 first (`make layout`, `make extracted`). `make crossings` runs the crossing corners and `make
 picture` redraws doc/int1_layout.png.
@@ -129,7 +139,9 @@ copied unchanged into signoff/raksigmadelta.limits.toml. Its last line is the ve
 signed off. signoff/int1.toml ends with SIGNOFF PASS. signoff/raksigmadelta.toml ends with SIGNOFF OPEN: every
 item that fails is on the pending list, signoff/pending, with its reason. Python 3 with NumPy runs the measurement
 scripts in measure/, ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT runs the decks, and KLayout, Magic and
-netgen draw, check and extract the layout.
+netgen draw, check and extract the layout. Icarus Verilog runs the decimator's testbenches, and the kit's stock
+OpenROAD flow (OpenROAD-flow-scripts in $FLOW_HOME, with Yosys and its slang frontend) takes the decimator to a
+routed layout. matplotlib is needed only by `make plots`, which installs it.
 
 ## Simulation time
 
@@ -145,8 +157,11 @@ the CI run of this release, both configurations side by side.
 |---|---|
 | spice/ | one cell a file: ota1, cmfb1, ota2, cmfb2, sc1, sc2, comparator, clkgen, dacdrv, bias, and the parents int1, int2, sdm2 |
 | layout/ | int1.py, the layout of the first integrator; fold.py, which folds the extracted fingers; picture.py |
-| benches/ | ngspice decks, one a bench, and crossings.toml with the crossing corners |
-| measure/ | the measurements that the benches' post scripts run, and the command bench ota1_ac with its loop break |
-| tests/ | unit tests of the measurements, and planted faults in tests/faults/ |
+| benches/ | ngspice decks, one a bench, the decimator's testbenches, and the configurations of the runs outside CI (crossings, sine, curves) |
+| measure/ | the measurements that the benches' post scripts run, and the command benches: ota1_ac with its loop break, the model benches, the decimator bench and its flow |
+| model/ | the Python model: the loop with its impairments, the sinc3 decimation and the sine-fit estimator |
+| rtl/ | sinc3_decimator.sv, the decimator in SystemVerilog |
+| flow/ | the decimator's OpenROAD flow configuration, constraints and slack script |
+| tests/ | unit tests of the measurements and the model, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| doc/ | the design review, the crossing runs, the layout picture and one note for each design failure met |
+| doc/ | the datasheet with its plots and plots.py, the design review, the crossing runs, and one note for each design failure met |
