@@ -68,13 +68,53 @@ The four corners of sign-off are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, passi
 Results
 -------
 
-RESULTS_TABLE
+======================= ================= ============== ============================== ============================ ==============
+row                     figure            limit          worst at                       source                       bench
+======================= ================= ============== ============================== ============================ ==============
+ota1_gain               72.8 dB           60 dB or more  ss_hot                         int1 extracted               ota1_ac
+ota1_pm                 63.7 deg          60 deg or more ff_cold                        int1 extracted               ota1_ac
+ota1_cm_pm              71.6 deg          45 deg or more ss_cold                        int1 extracted               ota1_ac
+ota2_pm                 69.7 deg          60 deg or more ff_cold                        schematic                    ota2_ac
+ota2_cm_pm              60.5 deg          45 deg or more ss_cold                        schematic                    ota2_ac
+int1_settle             106.0 ns          160 ns or less ss_cold                        int1 extracted               int1_step
+comp_resolve            1.61 ns           8 ns or less   ss_cold                        schematic                    comp
+density_tt              0.0023            0.02 or less   tt                             int1 extracted               sdm_dc
+density                 0.0102            0.02 or less   ss_hot, vin -0.28 V, sample 1  int1 extracted               sdm_dc
+swing1                  0.664 V           0.68 V or less ff_cold, vin +0.28 V, sample 1 int1 extracted               sdm_dc
+swing2                  0.657 V           0.68 V or less ff_cold, vin +0.28 V, sample 1 int1 extracted               sdm_dc
+power                   0.336 mW          1.0 mW or less tt                             int1 extracted               sdm_dc
+startup                 16 cycles         20 or less     ss_cold                        int1 extracted               sdm_startup
+density_match           0.0039            0.01 or less   ss_cold, vin +0.28 V           model against int1 extracted model_match
+sndr                    76.49 dB          76 dB or more  ss_hot                         model                        model_sndr
+dynamic_range (stretch) 79.90 dB, missed  84 dB or more  ss_hot                         model                        model_sndr
+sfdr (stretch)          93.37 dB          85 dB or more  ss_hot                         model                        model_sndr
+qnoise                  0.585 dB          1 dB or less   tt                             ideal model                  model_ideal
+clip_knee               1.5 full scales   1.3 to 1.8     tt                             ideal model                  model_ideal
+ota1_offset (stretch)   1.51 mV           printed        tt, sigma of 30 samples        int1 extracted               mismatch
+comp_offset (stretch)   7.20 mV           printed        tt, sigma of 30 samples        schematic                    mismatch
+cap_ratio (stretch)     0.028 %           printed        tt, sigma of 30 samples        int1 extracted               mismatch
+decimator_bench         0 failures        0              no corner                      RTL in Icarus                decimator
+decimator_reset         0 unknown outputs 0              no corner                      RTL in Icarus                decimator
+flow_setup_slow         171.58 ns         0 or more      slow Liberty, 5 % derate       routed layout                decimator_flow
+flow_hold_slow          0.372 ns          0 or more      slow Liberty, 5 % derate       routed layout                decimator_flow
+flow_setup_fast         173.66 ns         0 or more      fast Liberty, 5 % derate       routed layout                decimator_flow
+flow_hold_fast          0.127 ns          0 or more      fast Liberty, 5 % derate       routed layout                decimator_flow
+flow_route              0 violations      0              no corner                      routed layout                decimator_flow
+======================= ================= ============== ============================== ============================ ==============
 
-Each figure comes from the CI run named in the README, ``make test``, which runs ``signoff run`` on
-signoff/raksigmadelta.toml and signoff/int1.toml. "int1 extracted" means that the first integrator is simulated
-from Magic's extraction of its layout (fingers folded) and every other cell from its schematic. "model" means the
-Python model in model/ with parameters from block simulations that the same bench made at the same corner, with
-int1 extracted.
+Each figure is the worst over the corners that its row names, which are tt, ss_cold, ss_hot and ff_cold unless
+the row is held at tt alone (density_tt, power, the ideal model and the mismatch sigmas), and over vin = +-0.28 V
+and three mismatch samples where the row has them. The decimator's rows sit at one corner: its bench
+has no analog corner, and its flow times its own slow and fast Liberty corners. Any row can be rerun alone with
+``signoff sim signoff/raksigmadelta.toml BENCH --corner CORNER``. The swing margin rows of the project (0.65 V,
+30 mV inside the limits above) are missed at ff_cold and stay open.
+
+Each figure comes from one CI run, ``.ci/run`` on a clean clone of commit 003bd52, whose ``make test`` runs
+``signoff run`` on signoff/raksigmadelta.toml and signoff/int1.toml. Its verdicts were SIGNOFF OPEN for
+raksigmadelta, with every failing item on the pending list, and SIGNOFF PASS for int1. "int1 extracted" means that
+the first integrator is simulated from Magic's extraction of its layout (fingers folded) and every other cell from
+its schematic. "model" means the Python model in model/ with parameters from block simulations that the same bench
+made at the same corner, with int1 extracted.
 
 The model
 ---------
@@ -124,8 +164,9 @@ Noise and SNDR of the ideal model for a -1 dBFS tone against the level at which 
 architecture study's points.
 
 The three curves are drawn by ``make curves plots``: doc/plots.py reads the runs of ``signoff sim
-benches/curves.toml levels model_sndr model_ideal --corner tt`` under build/curves. The run drawn here
-printed a peak SNDR of 77.46 dB at -1 dBFS (levels), an SNDR of 77.25 dB at -3 dBFS (model_sndr), and a
+benches/curves.toml levels model_sndr model_ideal --corner tt`` under build/curves. The run drawn here, made
+with the code of commit 85ce01e (whose comparator staircase spanned +-205 mV, and the comparator read no
+hysteresis there or now), printed a peak SNDR of 77.46 dB at -1 dBFS (levels), an SNDR of 77.25 dB at -3 dBFS (model_sndr), and a
 quantization noise 0.585 dB above the formula with a clipping knee at 1.5 full scales (model_ideal).
 
 The ideal model follows the architecture study at 1.2 full scales, where clipping costs 45.0 dB of SNDR against
@@ -138,8 +179,8 @@ knee measured on SNDR instead of noise would lie at 1.8 full scales.
 
 The drawn first integrator (``make picture``), 206 by 360 um.
 
-The decimator in silicon
-------------------------
+The decimator's implementation
+------------------------------
 
 rtl/sinc3_decimator.sv holds three integrators at the modulator rate in 23-bit wrapping arithmetic, a counter of
 128 clocks, three combs at the word rate and the saturation to 22 bits. Its bench (``python3 -m
@@ -148,12 +189,35 @@ all-zeros stream, and compares every word with the model's own decimation in mod
 testbench holds bs unknown through the reset and counts every unknown output bit after it. flow/ takes the
 decimator through the kit's stock OpenROAD flow (ihp-sg13g2, repaired at the slow and fast corners) on a die of
 260 by 260 um, and flow/slack.tcl times the routed design with the flow's extracted parasitics at each corner
-alone, with a 5 % derate on both edges. FLOW_RESULT
+alone, with a 5 % derate on both edges. In the CI run the flow placed and routed 2109 cells in 232 s on 8 cores
+with no router violation. The worst setup path at both corners starts at the bs input, whose 20 ns input delay
+after the rising edge leaves about 170 ns to the falling edge, and hold passes by 0.13 ns at the fast corner.
 
 The transistor sine run
 -----------------------
 
-SINE_RUN
+``make sine`` runs the transistor modulator, int1 extracted, for 2,560 cycles at tt with a -3 dBFS tone at 2 kHz
+(two whole periods) through 1 kOhm a side, and the model with the same corner's block parameters on the input
+that the circuit sampled at each cycle, without noise as the transient has none. It is too long for CI. The run
+of this release (``signoff sim benches/sine.toml sine --corner tt --samples 0 --out build/sine``, the code of
+commit 85ce01e, whose comparator staircase spanned +-205 mV; the comparator read no hysteresis there or now)
+took 33.7 CPU minutes in its transient and printed:
+
+=================================================== =====================
+figure                                              value
+=================================================== =====================
+sine-fit amplitude, transistors                     0.28321 V
+sine-fit amplitude, model                           0.28314 V
+input amplitude as sampled                          0.28318 V
+ones density, transistors and model                 0.5 and 0.5
+largest difference of the 17 filled decimated words 0.025 % of full scale
+bits alike                                          67.3 %
+=================================================== =====================
+
+The two bitstreams first differ at cycle 21 and then go their own ways, as two loops with
+slightly different errors must, while the decimated words agree within 0.025 % of full scale. The fit is a
+least-squares sine with an offset, weighted by a Hann window, because the record is too short for the band checks
+of model/sinefit.py.
 
 What changed at 1.2 V
 ---------------------
@@ -187,10 +251,28 @@ The amplifier
   common-mode loop on the first stage and a switched-capacitor CMFB on the second. OTA2 is OTA1 scaled by 1/4.
 
 The clipping budget
-  Read from the paper (section II-B and Fig. 4), clipping costs under 1 dB from about 1.7 times full scale. The integrators are therefore sized to swing +-0.68 V, 1.7 times the 0.4 V full scale, and the rows
-  swing1 and swing2 hold them there for DC inputs of +-0.28 V.
+  Read from the paper (section II-B and Fig. 4), clipping costs under 1 dB from about 1.7 times full scale. The
+  integrators are therefore sized to swing +-0.68 V, 1.7 times the 0.4 V full scale, and the rows swing1 and
+  swing2 hold them there for DC inputs of +-0.28 V.
 
 Limits and open items
 ---------------------
 
-OPEN_ITEMS
+The rows swing1_margin and swing2_margin, the project's own, hold each integrator 30 mV inside its 0.68 V limit.
+They are missed at ff_cold (0.664 and 0.657 V), where the settled states alone reach 0.634 and 0.618 V and the
+phase-start transients add the rest. The specification's rows swing1 and swing2 are met.
+
+The dynamic range, a stretch goal of 84 dB, is 79.9 dB at ss_hot and 80.7 dB at tt in the model. OTA1's flicker
+noise sets it: the model puts OTA1's input noise at 20.5 uV rms in band at tt and 23.1 uV at ss_hot, four times the
+architecture's budget, and the SNDR row has 0.5 dB of margin at ss_hot for the same reason. Every noise figure of
+the model is an estimate (see The model).
+
+In the model at ss_cold and vin = -0.28 V, the integrator states peak at 0.617 and 0.591 V where the transistors
+peak at 0.500 and 0.352 V, while the ones densities agree within one decision of 256. At the other corners and
+inputs the peaks agree within 0.12 V.
+
+Two circuit slips are planted for the model. The latch-node precharge of the comparator left out gives the
+comparator 280 to 600 mV of hysteresis and takes the model's SNDR to 47 to 65 dB, which fails the row sndr at
+every corner. The
+references of cmfb2 swapped raise the second integrator's output common mode to about 0.93 V and narrow its swing,
+but the loop tolerates it and the row sndr is still met at every corner, so that fault is a listed miss.

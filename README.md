@@ -79,9 +79,24 @@ from its schematic. The mismatch figures are sigmas of 30 samples at tt.
 | ota1_offset (stretch) | 1.51 mV | printed | tt, 30 samples | int1 extracted | mismatch |
 | comp_offset (stretch) | 7.20 mV | printed | tt, 30 samples | schematic | mismatch |
 | cap_ratio (stretch) | 0.028 % | printed | tt, 30 samples | int1 extracted | mismatch |
-| density_match, sndr, qnoise, clip_knee | pending | | | model | not built |
-| dynamic_range, sfdr (stretch) | pending | | | model | not built |
-| decimator_bench, decimator_reset, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route | pending | | | logic | not built |
+| density_match | 0.0039 | 0.01 or less | ss_cold, vin +0.28 V | model against int1 extracted | model_match |
+| sndr | 76.49 dB | 76 dB or more | ss_hot | model | model_sndr |
+| dynamic_range (stretch) | 79.90 dB, missed | 84 dB or more | ss_hot | model | model_sndr |
+| sfdr (stretch) | 93.37 dB | 85 dB or more | ss_hot | model | model_sndr |
+| qnoise | 0.585 dB | 1 dB or less | tt | ideal model | model_ideal |
+| clip_knee | 1.5 full scales | 1.3 to 1.8 | tt | ideal model | model_ideal |
+| decimator_bench | 0 failures | 0 | no corner | RTL in Icarus | decimator |
+| decimator_reset | 0 unknown outputs | 0 | no corner | RTL in Icarus | decimator |
+| flow_setup_slow, flow_hold_slow | 171.58 ns, 0.372 ns | 0 or more | slow Liberty, 5 % derate | routed layout | decimator_flow |
+| flow_setup_fast, flow_hold_fast | 173.66 ns, 0.127 ns | 0 or more | fast Liberty, 5 % derate | routed layout | decimator_flow |
+| flow_route | 0 violations | 0 | no corner | routed layout | decimator_flow |
+
+"model" means the Python model in model/, whose parameters come from block simulations (amplifier curves, the
+first integrator's step, the comparator's trip points and OTA1's .noise) that the same bench made at the same
+corner with int1 extracted. Its noise figures are estimates, since ngspice has no periodic noise analysis. The
+model puts OTA1's in-band input noise at 20.5 uV rms at tt, four times the architecture's budget, which leaves the
+SNDR 0.5 dB of margin at ss_hot and misses the dynamic-range stretch goal (doc/failures/ota1-flicker-noise.md).
+doc/datasheet.rst gives the model, the decimator, the runs outside CI and the curves.
 
 The project's own rows:
 
@@ -147,9 +162,11 @@ routed layout. matplotlib is needed only by `make plots`, which installs it.
 
 The bench sdm_rate runs 30 cycles of the modulator at each corner and projects a 300-cycle run. With int1
 extracted and folded it took 19.7 CPU-s at tt (0.66 s a cycle, 3.3 min for 300 cycles) and 21.5 s at ff_cold
-(3.6 min), from `signoff sim signoff/raksigmadelta.toml sdm_rate`. The 26 runs of sdm_dc in CI took 3.4 to 4.3
-CPU minutes each, against 5 minutes allowed, while eight ran side by side. `make test` took 1015 s on 8 cores in
-the CI run of this release, both configurations side by side.
+(3.6 min), from `signoff sim signoff/raksigmadelta.toml sdm_rate`. In the CI run of this release (`.ci/run` on a
+clean clone of commit 003bd52, both configurations side by side) the 26 runs of sdm_dc took 2.9 to 3.9 minutes each
+while eight ran side by side, the 8 runs of model_match (block runs and a 300-cycle sdm2 run) 4.8 to 6.3 minutes,
+model_sndr 1.8 to 2.0 minutes a corner, model_ideal 1.0 minute and the decimator's flow 232 s on 8 cores. `make
+test` took 1687 s and the whole of `.ci/run` 28 min 11 s on 8 cores.
 
 ## Files
 
