@@ -152,7 +152,9 @@ picture` redraws doc/int1_layout.png.
 The sign-off tool `signoff` is needed for both commands (`signoff help`). It judges every bench against the limits
 copied unchanged into signoff/raksigmadelta.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. signoff/int1.toml ends with SIGNOFF PASS. signoff/raksigmadelta.toml ends with SIGNOFF OPEN: every
-item that fails is on the pending list, signoff/pending, with its reason. Python 3 with NumPy runs the measurement
+item that fails is on the pending list, signoff/pending, with its reason. `signoff run signoff/raksigmadelta.toml --release`, run
+once on the clean clone of commit 003bd52, ended with SIGNOFF FAIL, since a release allows nothing open and three
+items are: swing1_margin, swing2_margin and the listed miss of the fault cmfb2_references_swapped. Python 3 with NumPy runs the measurement
 scripts in measure/, ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT runs the decks, and KLayout, Magic and
 netgen draw, check and extract the layout. Icarus Verilog runs the decimator's testbenches, and the kit's stock
 OpenROAD flow (OpenROAD-flow-scripts in $FLOW_HOME, with Yosys and its slang frontend) takes the decimator to a
