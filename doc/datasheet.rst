@@ -111,10 +111,12 @@ has no analog corner, and its flow times its own slow and fast Liberty corners. 
 
 Each figure comes from one CI run, ``.ci/run`` on a clean clone of commit 003bd52, whose ``make test`` runs
 ``signoff run`` on signoff/raksigmadelta.toml and signoff/int1.toml. Its verdicts were SIGNOFF OPEN for
-raksigmadelta, with every failing item on the pending list, and SIGNOFF PASS for int1. "int1 extracted" means that
-the first integrator is simulated from Magic's extraction of its layout (fingers folded) and every other cell from
-its schematic. "model" means the Python model in model/ with parameters from block simulations that the same bench
-made at the same corner, with int1 extracted.
+raksigmadelta, with every failing item on the pending list, and SIGNOFF PASS for int1. The release bars (``signoff
+run signoff/raksigmadelta.toml --release`` on the same clone) ended with SIGNOFF FAIL, because a release allows
+nothing open and three items are: the rows swing1_margin and swing2_margin and the listed miss of the fault
+cmfb2_references_swapped. "int1 extracted" means that the first integrator is simulated from Magic's extraction of
+its layout (fingers folded) and every other cell from its schematic. "model" means the Python model in model/ with
+parameters from block simulations that the same bench made at the same corner, with int1 extracted.
 
 The model
 ---------
