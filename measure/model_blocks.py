@@ -1,7 +1,5 @@
 import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -9,10 +7,10 @@ import numpy as np
 from model.modulator import Comparator, Integrator, Noise
 from . import comparator, settle
 from .loopbreak import break_cell
-from .ota1_ac import PORTS
-from .waveform import MeasureError, crossings, read, time_column, value_at
+from .ota1_ac import PORTS, environment
+from .ota1_ac import simulate as run_deck
+from .waveform import MeasureError, read, time_column, value_at
 
-ERROR_PATTERN = re.compile(r"(?im)^.*(error|timestep too small|singular matrix|aborted|no such vector).*$")
 INCLUDE = re.compile(r"(?i)^\s*\.include\s+(\S+)")
 DRAWN = {"int1.spice"}
 # capacitor ratios and sampling capacitors of the two integrators
@@ -47,13 +45,6 @@ BANDS = (0.1, 0.001)
 NOISE_FROM_HZ = 100.0
 NOISE_TO_HZ = 1e9
 BAND_HZ = 10e3
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set, so this is not a signoff run")
-    return value
 
 
 def corner():
@@ -103,14 +94,7 @@ def deck(path, header, netlist, replace=()):
 def simulate(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with {result.returncode}; see {log}")
-    if found := ERROR_PATTERN.search(output):
-        raise MeasureError(f"ngspice reported '{found.group(0).strip()}'; see {log}")
+    run_deck(folder, name)
 
 
 CURVES_CONTROL = """
@@ -242,11 +226,7 @@ def step_response(columns):
     time = time_column(columns)
     output = columns["v(outp)"] - columns["v(outn)"]
     figures = settle.settle_time(time, columns["v(clk)"], output)
-    clock = columns["v(clk)"]
-    falling = crossings(time, clock, clock.max() / 2, rising=False)
-    rising = crossings(time, clock, clock.max() / 2, rising=True)
-    phases = [(begin, rising[rising > begin][0]) for begin in falling if np.any(rising > begin)]
-    start = max(phases, key=lambda phase: phase[1] - phase[0])[0]
+    start = max(settle.phase2_intervals(time, columns["v(clk)"]), key=lambda phase: phase[1] - phase[0])[0]
     inside = (time >= start) & (time <= start + 300e-9)
     window_time, window = time[inside], output[inside]
     error = np.abs(window - figures["final_v"])

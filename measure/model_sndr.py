@@ -59,8 +59,7 @@ def figures(parameters, phases, length=LENGTH, folder=None):
 
 def measure(root, where):
     parameters, result = blocks(root, where["folder"], where["header"], where["netlist"], where["kelvin"])
-    first, second, _, noise = parameters
-    result["input_noise_v2"] = noise.first / modulator.OVERSAMPLING
+    result["input_noise_v2"] = parameters[3].first / modulator.OVERSAMPLING
     result.update(figures(parameters, read_phases(root / PHASES), folder=where["folder"]))
     return result
 

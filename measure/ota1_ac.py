@@ -11,7 +11,7 @@ from .waveform import MeasureError, report
 DECK = Path("benches/ota1_ac.sp")
 # the ports of int1 and the drive, control, virtual-ground and first-stage nets that the deck reaches
 PORTS = 28
-ERROR_PATTERN = re.compile(r"(?im)^.*(error|timestep too small|singular matrix|aborted).*$")
+ERROR_PATTERN = re.compile(r"(?im)^.*(error|timestep too small|singular matrix|aborted|no such vector).*$")
 
 
 def environment(name):
@@ -33,10 +33,10 @@ def deck_text(root, header, vicm):
     return "\n".join([lines[0], f".include {header}", ".include int1_broken.spice", f".param vicm={vicm}", *body, ""])
 
 
-def simulate(folder):
-    log = folder / "run.log"
+def simulate(folder, name="run"):
+    log = folder / f"{name}.log"
     with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise MeasureError(f"ngspice exited with {result.returncode}; see {log}")

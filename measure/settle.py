@@ -11,13 +11,17 @@ FINAL_WINDOW_S = 50e-9
 STAGE1 = {side: (f"v(xdut.xota.x1{side})", f"v(xdut.xota_x1{side})") for side in "pn"}
 
 
+def phase2_intervals(time, clock):
+    """Each whole phase 2 of the run, from a falling clock edge to the rising edge after it."""
+    falling = crossings(time, clock, clock.max() / 2, rising=False)
+    rising = crossings(time, clock, clock.max() / 2, rising=True)
+    return [(start, rising[rising > start][0]) for start in falling if np.any(rising > start)]
+
+
 def settle_time(time, clock, output):
     """Time from the clock falling edge of the longest phase 2 until output stays within BAND of the step of its
     final value, taken over the last FINAL_WINDOW_S of that phase."""
-    supply = clock.max()
-    falling = crossings(time, clock, supply / 2, rising=False)
-    rising = crossings(time, clock, supply / 2, rising=True)
-    phases = [(start, rising[rising > start][0]) for start in falling if np.any(rising > start)]
+    phases = phase2_intervals(time, clock)
     if not phases:
         raise MeasureError("the run holds no whole phase 2")
     start, end = max(phases, key=lambda phase: phase[1] - phase[0])
