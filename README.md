@@ -55,9 +55,12 @@ manual.
 
 ## Results
 
-Every figure below comes from the CI run of this release (`make test`, which runs `signoff run` on
-signoff/raksigmadelta.toml and signoff/int1.toml), and is the worst over the corners tt, ss_cold, ss_hot and
-ff_cold (and over vin = +-0.28 V and three mismatch samples where the row has them). "int1 extracted" means that
+Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 003bd52 (`make test`, which runs
+`signoff run` on signoff/raksigmadelta.toml and signoff/int1.toml), and is the worst over the corners that its row
+names: tt, ss_cold, ss_hot and ff_cold, or tt alone for density_tt, power, the ideal model and the mismatch sigmas
+(and over vin = +-0.28 V and three mismatch samples where the row has them). The bench column names the bench of
+that run, and the source column says whether the figure is the model's, the schematic's or comes with int1
+extracted. "int1 extracted" means that
 the bench simulates int1 from Magic's extraction of the layout, with its fingers folded, and every other cell
 from its schematic. The mismatch figures are sigmas of 30 samples at tt.
 
