@@ -171,7 +171,10 @@ extracted and folded it took 19.7 CPU-s at tt (0.66 s a cycle, 3.3 min for 300 c
 clean clone of commit 003bd52, both configurations side by side) the 26 runs of sdm_dc took 2.9 to 3.9 minutes each
 while eight ran side by side, the 8 runs of model_match (block runs and a 300-cycle sdm2 run) 4.8 to 6.3 minutes,
 model_sndr 1.8 to 2.0 minutes a corner, model_ideal 1.0 minute and the decimator's flow 232 s on 8 cores. `make
-test` took 1687 s and the whole of `.ci/run` 28 min 11 s on 8 cores.
+test` took 1687 s and the whole of `.ci/run` 28 min 11 s on 8 cores. The last CI run before the release, on a clean clone of the
+final code with ../shared beside it, took 2067 s for `make test` on the same 8 cores, over the 30 minutes that CI
+aims at. The total CPU time of the benches (about 190 CPU minutes) leaves little room on 8 cores, and the runs of
+sdm_dc and model_match take most of it.
 
 ## Files
 
