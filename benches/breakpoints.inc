@@ -9,3 +9,11 @@ vbreak2 break2 0 pulse(0 1 {period/2+3.5n} 0.5n 0.5n 0.5n {period})
 rbreak2 break2 0 1k
 vbreak3 break3 0 pulse(0 1 {period/2+5.5n} 0.5n 0.5n 0.5n {period})
 rbreak3 break3 0 1k
+
+* the chop edges, 13 to 25 ns after clk rises over the corners, every 1 ns
+vbreak4 break4 0 pulse(0 1 {period/2+13n} 1n 1n 1n {period})
+rbreak4 break4 0 1k
+vbreak5 break5 0 pulse(0 1 {period/2+17n} 1n 1n 1n {period})
+rbreak5 break5 0 1k
+vbreak6 break6 0 pulse(0 1 {period/2+21n} 1n 1n 1n {period})
+rbreak6 break6 0 1k

@@ -22,11 +22,12 @@ rrefp refps refp 50
 vrefn refns 0 {vdd/2-0.2}
 rrefn refns refn 50
 
-* clock
+* clock, and the chop pin high
 vclk clks 0 pulse(0 {vdd} 5n 0.5n 0.5n {period/2-0.5n} {period})
 rclk clks clk 50
+rchop vload chop 1k
 
-Xclock vdd 0 clk phi1 phi1b phi1e phi2 phi2b phi2e clkgen
+Xclock vdd 0 clk chop phi1 phi1b phi1e phi2 phi2b phi2e chp chn clkgen
 Xdrive vdd 0 phi2 q qb rpp rnp rpn rnn dacdrv
 
 * comparator input changes sign in every phase 2, so q alternates and every dac gate switches
@@ -42,7 +43,7 @@ Xcomparator vload 0 compp compn phi1e q qb comparator
 rin1p vcm in1p 1k
 rin1n vcm in1n 1k
 iibn1 ibn1 0 10u
-Xint1 vload 0 in1p in1n refp refn vcm vcmi out1p out1n phi1 phi1b phi1e phi2 phi2e rpp rnp rpn rnn ibn1 int1
+Xint1 vload 0 in1p in1n refp refn vcm vcmi out1p out1n phi1 phi1b phi1e phi2 phi2e rpp rnp rpn rnn ibn1 chp chn int1
 rvg2p vcmi vg2p 1k
 rvg2n vcmi vg2n 1k
 rout2p vcm out2p 1k
@@ -58,16 +59,18 @@ Xcmfb2 vload 0 out2p out2n vcm cmc2 phi1 phi2 ibn cmfb2
 * the first integrator at rest, its cmfb control near the bias diode level, as in int1_step
 .ic v(xint1.vgp)={vdd/4} v(xint1.vgn)={vdd/4} v(out1p)={vdd/2} v(out1n)={vdd/2} v(xint1.cmc)={vdd-0.45}
 
-* start in phase 2 with q low, so the operating point does not search the latches' middle states
+* start in phase 2 with q low and the chopper straight, so the operating point does not search the latches'
+* middle states
 .nodeset v(phi1)=0 v(phi1b)={vdd} v(phi1e)=0 v(phi2)={vdd} v(phi2b)=0 v(phi2e)={vdd} v(q)=0 v(qb)={vdd}
+.nodeset v(xclock.state)=0 v(xclock.held)={vdd} v(chp)={vdd} v(chn)=0
 
-.save v(vdd) v(clk) v(phi1) v(phi1b) v(phi1e) v(phi2) v(phi2b) v(phi2e) v(rpp) v(rnp) v(rpn) v(rnn) i(vvdd)
+.save v(vdd) v(clk) v(phi1) v(phi1b) v(phi1e) v(phi2) v(phi2b) v(phi2e) v(rpp) v(rnp) v(rpn) v(rnn) v(chp) v(chn) i(vvdd)
 
 .control
 tran 0.05n 1.6u 0 0.05n
 let supply = -i(vvdd)
 set wr_singlescale
 set wr_vecnames
-wrdata clock.txt v(vdd) v(clk) v(phi1) v(phi1b) v(phi1e) v(phi2) v(phi2b) v(phi2e) v(rpp) v(rnp) v(rpn) v(rnn) supply
+wrdata clock.txt v(vdd) v(clk) v(phi1) v(phi1b) v(phi1e) v(phi2) v(phi2b) v(phi2e) v(rpp) v(rnp) v(rpn) v(rnn) v(chp) v(chn) supply
 .endc
 .end

@@ -30,7 +30,8 @@ rvcmi vcmi0 vcmi 50
 * clock, 2.56 MHz through 50 Ohm
 vclk clksrc 0 pulse(0 {vdd} {first-0.25n} 0.5n 0.5n {period/2-0.5n} {period})
 rclk clksrc clk 50
-Xclock vdd 0 clk phi1 phi1b phi1e phi2 phi2b phi2e clkgen
+rchop vdd chop 1k
+Xclock vdd 0 clk chop phi1 phi1b phi1e phi2 phi2b phi2e chp chn clkgen
 
 * Start the operating point from phase 2, where the clock stands at time zero. Without this hint the operating
 * point fails at ss_cold (gmin and source stepping both give up).

@@ -27,7 +27,11 @@ vclk clk_source 0 pulse(0 {vdd} {period/2} 0.5n 0.5n {period/2-0.5n} {period})
 rclk clk_source clk 50
 .include breakpoints.inc
 
-Xdut vdd 0 clk ibias refp refn vcm inp inn bs sdm2
+* chopping on
+vchop chop_source 0 {vdd}
+rchop chop_source chop 1k
+
+Xdut vdd 0 clk chop ibias refp refn vcm inp inn bs sdm2
 Xdecimator_input bs_load bs vdd 0 sg13g2_buf_1
 
 * start at rest with both integrators at zero
@@ -46,6 +50,7 @@ Xdecimator_input bs_load bs vdd 0 sg13g2_buf_1
 * nodes otherwise defeat every stepping method. Its time constant on a virtual ground is seconds.
 .option rshunt=1e12
 
-* the clock starts in phase 2, and a plain operating point can't find that at ss_cold
+* the clock starts in phase 2 with the chopper straight, and a plain operating point can't find that at ss_cold
 .nodeset v(xdut.phi1)=0 v(xdut.phi1b)={vdd} v(xdut.phi1e)=0 v(xdut.phi2)={vdd} v(xdut.phi2b)=0 v(xdut.phi2e)={vdd}
 .nodeset v(bs)=0 v(xdut.bsb)={vdd}
+.nodeset v(xdut.xclock.state)=0 v(xdut.xclock.held)={vdd} v(xdut.chp)={vdd} v(xdut.chn)=0

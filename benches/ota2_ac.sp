@@ -38,7 +38,8 @@ rinp inp_source inp 1k
 rinn inn_source inn 1k
 
 Xbias vdd 0 ibias ibn1 ibn2 vcmi bias
-Xclock vdd 0 clk phi1 phi1b phi1e phi2 phi2b phi2e clkgen
+rchop vdd chop 1k
+Xclock vdd 0 clk chop phi1 phi1b phi1e phi2 phi2b phi2e chp chn clkgen
 Xdac vdd 0 phi2 q qb rpp rnp rpn rnn dacdrv
 
 * second integrator from its leaves, broken at the amplifier outputs and at cmc

@@ -23,17 +23,21 @@ vclk clk_source 0 pulse(0 {vdd} {period/2} 0.5n 0.5n {period/2-0.5n} {period})
 rclk clk_source clk 50
 .include breakpoints.inc
 
-Xdut vdd 0 clk ibias refp refn vcm inp inn bs sdm2
+* chopping on, the pin rising with the supply
+vchop chop_source 0 pwl(0 0 {ramp} {vdd})
+rchop chop_source chop 1k
+
+Xdut vdd 0 clk chop ibias refp refn vcm inp inn bs sdm2
 Xdecimator_input bs_load bs vdd 0 sg13g2_buf_1
 
-.save v(clk) v(vcm) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
-+ v(xdut.xint2.xota.x1p) v(xdut.xint2.xota.x1n)
+.save v(clk) v(vdd) v(vcm) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
++ v(xdut.xint2.xota.x1p) v(xdut.xint2.xota.x1n) v(xdut.chp) v(xdut.chn)
 .tran 0.5n {30*period} 0 2n uic
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(clk) v(vcm) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xdut.xint2.xota.x1p) v(xdut.xint2.xota.x1n)
+wrdata startup.txt v(clk) v(vdd) v(vcm) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) v(xdut.xint2.xota.x1p) v(xdut.xint2.xota.x1n) v(xdut.chp) v(xdut.chn)
 .endc
 .end
