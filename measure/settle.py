@@ -1,3 +1,5 @@
+import argparse
+
 import numpy as np
 
 from .waveform import MeasureError, crossings, main, read, time_column, value_at
@@ -10,6 +12,16 @@ FINAL_WINDOW_S = 50e-9
 # first-stage outputs, named as in the schematic or as in the flat extraction
 STAGE1 = {side: (f"v(xdut.xota.x1{side})", f"v(xdut.xota_x1{side})") for side in "pn"}
 
+# a step of each sign in each chop state, chp high in state a and chn high in state b
+CHOP_FILES = {(state, sign): f"chop_{state}_{name}.txt" for state in "ab" for sign, name in ((+1, "pos"), (-1, "neg"))}
+CHOP_NAMES = ["time", "v(clk)", "v(outp)", "v(outn)", "v(chp)", "v(chn)"]
+CHOP_STEP_V = 0.4
+CHOP_STEP_TOLERANCE_V = 0.05
+CHOP_WINDOW_S = 100e-9
+CHOP_GUARD_S = 50e-9
+# the clock's high level is the supply, which lies within 1.08 to 1.32 V at every corner
+SUPPLY_RANGE_V = (1.0, 1.4)
+
 
 def phase2_intervals(time, clock):
     """Each whole phase 2 of the run, from a falling clock edge to the rising edge after it."""
@@ -18,9 +30,8 @@ def phase2_intervals(time, clock):
     return [(start, rising[rising > start][0]) for start in falling if np.any(rising > start)]
 
 
-def settle_time(time, clock, output):
-    """Time from the clock falling edge of the longest phase 2 until output stays within BAND of the step of its
-    final value, taken over the last FINAL_WINDOW_S of that phase."""
+def long_phase(time, clock):
+    """Start and end of the longest phase 2, which must last four ordinary ones or more."""
     phases = phase2_intervals(time, clock)
     if not phases:
         raise MeasureError("the run holds no whole phase 2")
@@ -28,6 +39,13 @@ def settle_time(time, clock, output):
     ordinary = sorted(phase[1] - phase[0] for phase in phases)[0]
     if end - start < 4 * ordinary:
         raise MeasureError("no phase 2 is long enough to give a final value")
+    return start, end
+
+
+def settle_time(time, clock, output):
+    """Time from the clock falling edge of the longest phase 2 until output stays within BAND of the step of its
+    final value, taken over the last FINAL_WINDOW_S of that phase."""
+    start, end = long_phase(time, clock)
     final_window = (time >= end - 2 * FINAL_WINDOW_S) & (time <= end - FINAL_WINDOW_S)
     if final_window.sum() < 2:
         raise MeasureError("the final window holds no samples")
@@ -71,5 +89,65 @@ def measure(folder):
     return figures
 
 
+def window_mean(time, signal, begin, end):
+    """Time average of signal from begin to end, so uneven time steps carry their own weight."""
+    inside = (time > begin) & (time < end)
+    if inside.sum() < 2:
+        raise MeasureError("the final window holds no samples")
+    times = np.concatenate([[begin], time[inside], [end]])
+    values = np.interp(times, time, signal)
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (end - begin))
+
+
+def chop_step(columns, path, state, sign):
+    """Step of the differential output over the long phase 2, held in the given chop state."""
+    time = time_column(columns, path)
+    clock = columns["v(clk)"]
+    start, end = long_phase(time, clock)
+    supply = clock.max()
+    if not SUPPLY_RANGE_V[0] < supply < SUPPLY_RANGE_V[1]:
+        raise MeasureError(f"{path}: the clock's high level of {supply:.4g} V is not a supply of this design")
+    half = supply / 2
+    inside = (time >= start) & (time <= end)
+    high, low = ("v(chp)", "v(chn)") if state == "a" else ("v(chn)", "v(chp)")
+    if np.any(columns[high][inside] <= half) or np.any(columns[low][inside] >= half):
+        raise MeasureError(f"{path}: the chopper does not hold state {state} ({high} high, {low} low) "
+                           f"through the long phase 2")
+
+    output = columns["v(outp)"] - columns["v(outn)"]
+    initial = float(value_at(time, output, start))
+    final = window_mean(time, output, end - CHOP_GUARD_S - CHOP_WINDOW_S, end - CHOP_GUARD_S)
+    step = final - initial
+    if abs(step - sign * CHOP_STEP_V) > CHOP_STEP_TOLERANCE_V:
+        raise MeasureError(f"{path}: the output steps by {step:.4g} V, not by {sign * CHOP_STEP_V:+g} V")
+    return step
+
+
+def chop_difference(folder):
+    """Integrator gain in each chop state from steps of both signs, and the relative difference between them. The
+    offset moves both steps of a state alike, so it drops out of the gains."""
+    steps = {}
+    for (state, sign), name in CHOP_FILES.items():
+        path = folder / name
+        steps[state, sign] = chop_step(read(path, CHOP_NAMES), path, state, sign)
+
+    gains = {state: (steps[state, +1] - steps[state, -1]) / 2 for state in "ab"}
+    offsets = {state: (steps[state, +1] + steps[state, -1]) / 2 for state in "ab"}
+    mean = (gains["a"] + gains["b"]) / 2
+    return {
+        "chop_delta": abs(gains["a"] - gains["b"]) / mean,
+        "chop_gain_a": gains["a"] / CHOP_STEP_V,
+        "chop_gain_b": gains["b"] / CHOP_STEP_V,
+        "chop_offset_a_mv": offsets["a"] * 1e3,
+        "chop_offset_b_mv": offsets["b"] * 1e3,
+    }
+
+
+def measure_chop(folder):
+    return measure(folder) | chop_difference(folder)
+
+
 if __name__ == "__main__":
-    main(measure)
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--chop", action="store_true", help="also measure the chop-state difference from the chop runs")
+    main(measure_chop if parser.parse_args().chop else measure)
