@@ -4,7 +4,7 @@ from .comparator import clock_phases, decisions
 from .waveform import MeasureError, crossings, main, read, time_column, value_at
 
 NAMES = ["time", "v(clk)", "v(vdd)", "v(dac)", "v(outp)", "v(outn)", "v(xdut.vgp)", "v(xdut.vgn)", "v(phi1e)", "v(q)",
-         "v(qb)", "v(srcp)", "v(srcn)"]
+         "v(qb)", "v(srcp)", "v(srcn)", "v(chp)", "v(chn)"]
 
 NOMINAL_RATIO = 0.5
 FULL_SCALE = 0.4
@@ -21,29 +21,69 @@ STEP_LIMIT_V = 0.05e-3
 HYSTERESIS_LIMIT_V = 0.3e-3
 
 
-def integrator_states(time, clock, signals):
-    """For each transfer, the signals held at the end of the phase 1 before it and after it, and at the end of the
-    phase 2 between them."""
+def transfer_instants(time, clock):
+    """For each transfer, the ends of the phase 1 before it and after it and of the phase 2 between them."""
     supply = clock.max()
     if supply - clock.min() < 0.5:
         raise MeasureError("the clock does not switch")
     rising = crossings(time, clock, supply / 2, rising=True)
     falling = crossings(time, clock, supply / 2, rising=False)
     held = falling[falling - BEFORE_EDGE_S > time[0]][SETTLE_CYCLES:]
-    transfers = []
+    instants = []
     for start, end in zip(held[:-1], held[1:]):
         inside = rising[(rising > start) & (rising < end)]
         if len(inside) != 1:
             raise MeasureError(f"the cycle from {start:.6g} s holds {len(inside)} rising clock edges")
-        instants = (start - BEFORE_EDGE_S, end - BEFORE_EDGE_S, inside[0] - BEFORE_EDGE_S)
-        transfers.append([float(value_at(time, signal, when)) for when in instants for signal in signals])
-    if len(transfers) < LEAST_TRANSFERS:
-        raise MeasureError(f"the run holds {len(transfers)} settled transfers, fewer than {LEAST_TRANSFERS}")
-    return np.array(transfers)
+        instants.append((start - BEFORE_EDGE_S, end - BEFORE_EDGE_S, inside[0] - BEFORE_EDGE_S))
+    if len(instants) < LEAST_TRANSFERS:
+        raise MeasureError(f"the run holds {len(instants)} settled transfers, fewer than {LEAST_TRANSFERS}")
+    return np.array(instants)
 
 
-def integrator(time, clock, dac, output, ground, supply):
-    """Offset, Cs to Ci ratio and amplifier gain of the first integrator at zero input with an alternating dac.
+def integrator_states(time, instants, signals):
+    """For each transfer, the signals held at the end of the phase 1 before it and after it, and at the end of the
+    phase 2 between them."""
+    return np.array([[float(value_at(time, signal, when)) for when in row for signal in signals] for row in instants])
+
+
+def chop_segments(time, instants, chp, chn, supply):
+    """Transfers wholly before chn first rises, where the chopper must hold its straight state, and transfers after
+    it, where chp and chn must each change once a cycle. The chopped ones leave out the first after the change of
+    mode and end on a whole chop period."""
+    half = supply / 2
+    first_rise = crossings(time, chn, half, rising=True)
+    if len(first_rise) == 0:
+        raise MeasureError("chn never rises, so the run holds no chopped segment")
+    change = first_rise[0]
+    begins, ends = instants[:, 0], instants[:, 1]
+
+    straight = np.nonzero(ends < change)[0]
+    if len(straight) < LEAST_TRANSFERS:
+        raise MeasureError(f"the run holds {len(straight)} settled transfers before chopping starts, "
+                           f"fewer than {LEAST_TRANSFERS}")
+    held = (time >= begins[straight[0]]) & (time <= ends[straight[-1]])
+    if np.any(chp[held] <= half) or np.any(chn[held] >= half):
+        raise MeasureError("the chopper leaves its straight state (chp high, chn low) before chopping starts")
+
+    # one edge of each phase in every cycle from the change of mode on
+    for name, signal in (("chp", chp), ("chn", chn)):
+        edges = np.concatenate([crossings(time, signal, half, rising=True), crossings(time, signal, half, rising=False)])
+        for begin, end in zip(begins[ends >= change], ends[ends >= change]):
+            count = np.count_nonzero((edges > begin) & (edges <= end))
+            if count != 1:
+                raise MeasureError(f"{name} changes {count} times in the chopped cycle from {begin:.6g} s, not once")
+
+    chopped = np.nonzero(begins > change)[0][1:]
+    chopped = chopped[:len(chopped) - len(chopped) % 2]
+    if len(chopped) < LEAST_TRANSFERS:
+        raise MeasureError(f"the run holds {len(chopped)} chopped transfers in whole chop periods, "
+                           f"fewer than {LEAST_TRANSFERS}")
+    return straight, chopped
+
+
+def integrator(time, clock, dac, output, ground, chp, chn, supply):
+    """Offsets, Cs to Ci ratio and amplifier gain of the first integrator at zero input with an alternating dac, from
+    a run that holds the chopper straight and then chops.
 
     Charge on the virtual ground gives, from held state k to k+1,
         H[k+1] - H[k] - (G[k+1] - G[k]) = r (G2[k] - 0.4 y[k]) + b
@@ -51,8 +91,13 @@ def integrator(time, clock, dac, output, ground, supply):
     phase 2, y = +1 where the p side takes refp, and b the switch charge over Ci. G2 is the amplifier offset less
     V2/A, so its fit against the phase 2 output V2 removes the finite-gain leak from the offset, and b/r counts
     as offset. Note that r keeps the part of the S4 charge that depends on which S2 holds the bottom plate, about
-    -0.044 % at tt and the same within 0.002 % in every sample."""
-    states = integrator_states(time, clock, (output, ground, dac))
+    -0.044 % at tt and the same within 0.002 % in every sample.
+
+    The straight transfers give r, b, A and the unchopped offset. A chop edge in phase 1 moves G and H alike, so
+    the balance holds across it, and each chopped transfer gives its own input-referred offset from r and A of the
+    straight fit. Over whole chop periods the square wave cancels and leaves the residual offset."""
+    instants = transfer_instants(time, clock)
+    states = integrator_states(time, instants, (output, ground, dac))
     before_v, before_g, after_v, after_g = states[:, 0], states[:, 1], states[:, 3], states[:, 4]
     output_2, ground_2, level = states[:, 6], states[:, 7], states[:, 8]
     if np.any(np.abs(level - supply / 2) < 0.3 * supply):
@@ -63,15 +108,24 @@ def integrator(time, clock, dac, output, ground, supply):
     step = after_v - before_v
     if np.any(np.abs(step + NOMINAL_RATIO * FULL_SCALE * sign) > STEP_TOLERANCE_V):
         raise MeasureError("a transfer lies far from its nominal step of 0.2 V against the dac")
+    transferred = step - (after_g - before_g)
+    straight, chopped = chop_segments(time, instants, chp, chn, supply)
 
-    drive = ground_2 - FULL_SCALE * sign
-    (ratio, charge), *_ = np.linalg.lstsq(np.column_stack([drive, np.ones(len(drive))]),
-                                         step - (after_g - before_g), rcond=None)
-    slope, offset = np.polyfit(output_2, ground_2, 1)
+    # straight segment
+    drive = ground_2[straight] - FULL_SCALE * sign[straight]
+    (ratio, charge), *_ = np.linalg.lstsq(np.column_stack([drive, np.ones(len(drive))]), transferred[straight],
+                                         rcond=None)
+    slope, offset = np.polyfit(output_2[straight], ground_2[straight], 1)
     if slope >= 0 or -1 / slope < LEAST_GAIN:
         raise MeasureError(f"the virtual ground follows the output with a slope of {slope:.3g}, not as an amplifier input")
+
+    # chopped segment
+    offsets = transferred[chopped] / ratio + FULL_SCALE * sign[chopped] - slope * output_2[chopped]
+    residual = float(np.mean(offsets))
     return {
-        "ota1_offset_mv": float(offset + charge / ratio) * 1e3,
+        "ota1_offset_unchopped_mv": float(offset + charge / ratio) * 1e3,
+        "ota1_offset_mv": residual * 1e3,
+        "ota1_chop_square_mv": float(np.mean(np.abs(offsets - residual))) * 1e3,
         "cap_ratio_pct": float(ratio / NOMINAL_RATIO - 1) * 100,
         "ota1_gain_db": float(20 * np.log10(-1 / slope)),
     }
@@ -108,7 +162,7 @@ def analyse(columns):
     if supply <= 0:
         raise MeasureError("vdd is not positive")
     figures = integrator(time, columns["v(clk)"], columns["v(dac)"], columns["v(outp)"] - columns["v(outn)"],
-                         columns["v(xdut.vgp)"] - columns["v(xdut.vgn)"], supply)
+                         columns["v(xdut.vgp)"] - columns["v(xdut.vgn)"], columns["v(chp)"], columns["v(chn)"], supply)
     return figures | comparator_offset(time, columns, supply)
 
 
