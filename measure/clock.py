@@ -12,6 +12,7 @@ PHASE2_EARLY = {"phi2e": +1}
 DRIVE = {"rpp": -1, "rnp": +1, "rpn": -1, "rnn": +1}
 CLOCKS = {**PHASE1_LATE, **PHASE1_EARLY, **PHASE2_LATE, **PHASE2_EARLY}
 GATES = {**CLOCKS, **DRIVE}
+CHOP = {"chp": +1, "chn": +1}
 
 
 def column(columns, name, path):
@@ -91,6 +92,54 @@ def edge_times(time, signal, vdd, window):
     return result
 
 
+def chop_edges(time, waves, vdd, starts, window):
+    """Delays of the chop edges after S4 opens and after phase 1 starts, and the gap between the chop phases.
+
+    Every chop edge must fall in phase 1, from phi1e rising to the next phi2e rising, and each chop phase must
+    change once a cycle."""
+    half = vdd / 2
+    phase1_begins = crossings(time, waves["phi1e"], half, rising=True)
+    phase2_begins = crossings(time, waves["phi2e"], half, rising=True)
+    s4_opens = crossings(time, waves["phi2e"], half, rising=False)
+
+    edges = {}
+    for name in CHOP:
+        rises = crossings(time, waves[name], half, rising=True)
+        falls = crossings(time, waves[name], half, rising=False)
+        edges[name] = []
+        for k in range(len(starts) - 1):
+            inside = lambda found: found[(found >= starts[k]) & (found < starts[k + 1])]
+            rise, fall = inside(rises), inside(falls)
+            if len(rise) + len(fall) != 1:
+                raise MeasureError(f"{name} changes {len(rise) + len(fall)} times in cycle {k}, not once")
+            edges[name].append((rise[0], True) if len(rise) else (fall[0], False))
+
+    after_s4, after_phase1 = [], []
+    for name in CHOP:
+        for edge, _ in edges[name]:
+            phase1 = phase1_begins[phase1_begins <= edge]
+            opened = s4_opens[s4_opens <= edge]
+            if not len(phase1) or not len(opened):
+                raise MeasureError(f"the {name} edge at {edge * 1e9:.3f} ns has no phase 1 or S4 opening before it")
+            if np.any((phase2_begins > phase1[-1]) & (phase2_begins <= edge)):
+                raise MeasureError(f"the {name} edge at {edge * 1e9:.3f} ns lies outside phase 1")
+            after_s4.append(edge - opened[-1])
+            after_phase1.append(edge - phase1[-1])
+
+    # break before make at every change of chop state
+    check_overlap(time, waves, {"chp": +1}, {"chn": +1}, window, vdd)
+    gaps = []
+    for (edge_p, _), (edge_n, rising_n) in zip(edges["chp"], edges["chn"]):
+        gaps.append(edge_n - edge_p if rising_n else edge_p - edge_n)
+
+    return {
+        "chop_delay_min_ns": min(after_s4) * 1e9,
+        "chop_delay_max_ns": max(after_s4) * 1e9,
+        "chop_after_phase1_min_ns": min(after_phase1) * 1e9,
+        "chop_gap_ns": min(gaps) * 1e9,
+    }
+
+
 def measure(folder):
     path = folder / DATA
     columns = read(path)
@@ -99,7 +148,7 @@ def measure(folder):
     vdd = float(np.median(column(columns, "vdd", path)))
     if not 0.5 < vdd < 2.0:
         raise MeasureError(f"supply of {vdd} V is not a plausible vdd")
-    waves = {name: column(columns, name, path) for name in GATES}
+    waves = {name: column(columns, name, path) for name in {**GATES, **CHOP}}
     supply = column(columns, "supply", path)
 
     starts = crossings(time, clock, vdd / 2, rising=True)
@@ -139,8 +188,10 @@ def measure(folder):
                 raise MeasureError(f"{name} closes {(begins['phi2'][k][0] - begins[name][k][0]) * 1e9:.3f} ns "
                                    f"before phi2 rises in cycle {k}")
 
+    chop = chop_edges(time, waves, vdd, starts, window)
+
     edges = []
-    for name in GATES:
+    for name in {**GATES, **CHOP}:
         edges += edge_times(time, waves[name], vdd, window)
 
     drawn = column(columns, "vdd", path) * supply
@@ -154,7 +205,7 @@ def measure(folder):
         "edge_ns": max(edges) * 1e9,
         "phase2_ns": min(available) * 1e9,
         "clock_power_uw": power * 1e6,
-    }
+    } | chop
 
 
 if __name__ == "__main__":

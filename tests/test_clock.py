@@ -23,6 +23,7 @@ TIMING = {
     "phi1e_begin": 5.2, "phi1_begin": 6.2, "phi1b_begin": 6.2,
     "phi1e_end": 2.0, "phi1_end": 3.0, "phi1b_end": 3.1,
     "phi2e_begin": 5.6, "phi2_begin": 6.6, "phi2b_begin": 6.6, "drive_begin": 6.8,
+    "chp_off": 14.0, "chn_on": 15.0, "chn_off": 14.0, "chp_on": 15.0,
 }
 ACTIVE_LOW = {"phi1b", "phi2b", "rpp", "rpn"}
 
@@ -33,8 +34,22 @@ def ramp(time, middle, edge):
     return np.clip((time - middle + full / 2) / full, 0.0, 1.0)
 
 
-def build(timing=None, edges=None, supply_current=20e-6, changes=None):
-    """Clock phases and dac gates for CYCLES cycles; changes(name, cycle, begin, end) may move one pulse."""
+def chop_middles(rises, timing, toggles, shifts):
+    """Edge middles of chp and chn, which start with chp high and change over in the phase 1 of each of the first
+    toggles cycles; shifts moves the change of a cycle by the given ns."""
+    middles = {"chp": [], "chn": []}
+    high, low = "chp", "chn"
+    for k in range(toggles):
+        shift = shifts.get(k, 0.0)
+        middles[high].append((rises[k] + (timing[f"{high}_off"] + shift) * NS, -1))
+        middles[low].append((rises[k] + (timing[f"{low}_on"] + shift) * NS, +1))
+        high, low = low, high
+    return middles
+
+
+def build(timing=None, edges=None, supply_current=20e-6, changes=None, toggles=CYCLES + 1, shifts=None):
+    """Clock phases, dac gates and chop phases for CYCLES cycles; changes(name, cycle, begin, end) may move one
+    pulse."""
     timing = {**TIMING, **(timing or {})}
     edges = edges or {}
     rises = FIRST_RISE + PERIOD * np.arange(CYCLES + 1)
@@ -60,6 +75,8 @@ def build(timing=None, edges=None, supply_current=20e-6, changes=None):
             if end is not None:
                 pulses[name][cycle][1] = end
 
+    chop = chop_middles(rises, timing, toggles, shifts or {})
+
     # breakpoints of every ramp, so linear interpolation is exact
     points = [np.arange(0, rises[-1] + PERIOD / 4, 5e-9)]
     for name, spans in pulses.items():
@@ -67,6 +84,9 @@ def build(timing=None, edges=None, supply_current=20e-6, changes=None):
         for begin, end in spans:
             for middle in (begin, end):
                 points.append(middle + np.array([-0.625, 0.625]) * edge)
+    for name, middles in chop.items():
+        for middle, _ in middles:
+            points.append(middle + np.array([-0.625, 0.625]) * edges.get(name, 0.3e-9))
     time = np.unique(np.concatenate(points))
     time = time[(time >= 0) & (time <= rises[-1] + PERIOD / 4)]
 
@@ -86,6 +106,11 @@ def build(timing=None, edges=None, supply_current=20e-6, changes=None):
             level += ramp(time, begin, edge) - ramp(time, end, edge)
         level = np.clip(level, 0.0, 1.0)
         columns[f"v({name})"] = VDD * (1 - level if name in ACTIVE_LOW else level)
+    for name, middles in chop.items():
+        level = np.full_like(time, 1.0 if name == "chp" else 0.0)
+        for middle, sense in middles:
+            level += sense * ramp(time, middle, edges.get(name, 0.3e-9))
+        columns[f"v({name})"] = VDD * level
     columns["supply"] = np.full_like(time, supply_current)
     return columns
 
@@ -106,6 +131,59 @@ class Clock(unittest.TestCase):
         # phi2 rises 6.6 ns after clk falls, phi2e falls 2.0 ns after the next clk rise
         self.assertAlmostEqual(found["phase2_ns"], PERIOD / 2 / NS - 6.6 + 2.0, delta=0.005)
         self.assertAlmostEqual(found["clock_power_uw"], VDD * 20, delta=0.01)
+
+    def test_chop_figures(self):
+        found = self.measure(build())
+        # phi2e falls 2.0 ns and phi1e rises 5.2 ns after clk rises, the chop phases change at 14.0 and 15.0 ns
+        self.assertAlmostEqual(found["chop_delay_min_ns"], 12.0, delta=0.05)
+        self.assertAlmostEqual(found["chop_delay_max_ns"], 13.0, delta=0.05)
+        self.assertAlmostEqual(found["chop_after_phase1_min_ns"], 8.8, delta=0.05)
+        self.assertAlmostEqual(found["chop_gap_ns"], 1.0, delta=0.05)
+
+    def test_chop_delays_follow_the_edges(self):
+        found = self.measure(build({"chp_off": 11.0, "chn_on": 12.5, "chn_off": 18.0, "chp_on": 19.5}))
+        self.assertAlmostEqual(found["chop_delay_min_ns"], 9.0, delta=0.05)
+        self.assertAlmostEqual(found["chop_delay_max_ns"], 17.5, delta=0.05)
+        self.assertAlmostEqual(found["chop_after_phase1_min_ns"], 5.8, delta=0.05)
+        self.assertAlmostEqual(found["chop_gap_ns"], 1.5, delta=0.05)
+
+    def test_one_late_chop_edge_sets_the_maximum(self):
+        found = self.measure(build(shifts={3: 4.0}))
+        self.assertAlmostEqual(found["chop_delay_max_ns"], 17.0, delta=0.05)
+        self.assertAlmostEqual(found["chop_delay_min_ns"], 12.0, delta=0.05)
+
+    def test_chop_gap_in_either_order(self):
+        chp_first = self.measure(build({"chp_off": 14.0, "chn_on": 14.7, "chn_off": 14.0, "chp_on": 15.2}))
+        chn_first = self.measure(build({"chp_off": 14.0, "chn_on": 15.2, "chn_off": 14.0, "chp_on": 14.7}))
+        self.assertAlmostEqual(chp_first["chop_gap_ns"], 0.7, delta=0.05)
+        self.assertAlmostEqual(chn_first["chop_gap_ns"], 0.7, delta=0.05)
+
+    def test_slow_chop_edge_sets_the_edge_time(self):
+        self.assertAlmostEqual(self.measure(build(edges={"chn": 0.9e-9}))["edge_ns"], 0.9, delta=0.003)
+
+    def test_chop_edge_in_phase2_is_refused(self):
+        with self.assertRaisesRegex(MeasureError, "outside phase 1"):
+            self.measure(build(shifts={3: 200.0}))
+
+    def test_chop_edge_before_phase1_is_refused(self):
+        with self.assertRaisesRegex(MeasureError, "outside phase 1"):
+            self.measure(build({"chp_off": 4.0, "chn_on": 5.0, "chn_off": 4.0, "chp_on": 5.0}))
+
+    def test_overlapping_chop_phases_are_refused(self):
+        with self.assertRaisesRegex(MeasureError, "chp and chn are both active"):
+            self.measure(build({"chn_on": 13.5}))
+        with self.assertRaisesRegex(MeasureError, "chp and chn are both active"):
+            self.measure(build({"chp_on": 13.5}))
+
+    def test_chopper_that_stops_is_refused(self):
+        with self.assertRaisesRegex(MeasureError, "changes 0 times"):
+            self.measure(build(toggles=4))
+
+    def test_missing_chop_column_is_refused(self):
+        columns = build()
+        del columns["v(chp)"]
+        with self.assertRaisesRegex(MeasureError, "lacks chp"):
+            self.measure(columns)
 
     def test_nonoverlap_takes_the_shorter_side(self):
         phase2_first = self.measure(build({"phi1e_begin": 4.5, "phi2e_begin": 6.6}))
