@@ -9,20 +9,41 @@ from measure import startup
 from measure.waveform import MeasureError
 
 PERIOD = synthetic.PERIOD
+RAMP_S = 2e-6
+CHOP_DELAY_S = 15e-9
 
 
-def run(settle_first, settle_second, cycles=30):
-    """Common modes that leave the band during a 1 us supply ramp and return to it at the given cycles."""
+def chopper(time, supply, first_toggle, crossed):
+    """chp and chn at the supply of the moment, exchanged 15 ns into each phase 1 from the given cycle on."""
+    points = [(0.0, 0.0 if crossed else 1.0)]
+    if first_toggle is not None:
+        for cycle in range(first_toggle, int(time[-1] / PERIOD) + 2):
+            edge = (cycle - 0.5) * PERIOD + CHOP_DELAY_S
+            points += [(edge, points[-1][1]), (edge + 0.5e-9, 1.0 - points[-1][1])]
+    times, levels = zip(*points)
+    straight = np.interp(time, times, levels)
+    # the phase that turns off falls first
+    late = np.interp(time - 1e-9, times, levels)
+    chp, chn = np.minimum(straight, late), np.minimum(1.0 - straight, 1.0 - late)
+    return supply * chp, supply * chn
+
+
+def run(settle_first, settle_second, cycles=30, first_toggle=7, crossed=False):
+    """Common modes that leave the band during a 2 us supply ramp and return to it at the given cycles, and chop
+    phases that first toggle in the given cycle."""
     time = np.arange(0, cycles * PERIOD, 1e-9)
-    vcm = 0.6 * np.clip(time / 1e-6, 0, 1)
+    supply = 1.2 * np.clip(time / RAMP_S, 0, 1)
+    vcm = supply / 2
 
     def level(settled):
         return np.where(time < (settled - 0.3) * PERIOD, vcm + 0.2, vcm + 0.01)
 
     first, second = level(settle_first), level(settle_second)
     stages = {f"v(xdut.xint2.xota.x1{side})": np.full(len(time), level) for side, level in (("p", 0.42), ("n", 0.44))}
-    return {"time": time, "v(clk)": synthetic.clock(time), "v(vcm)": vcm, "v(xdut.out1p)": first, "v(xdut.out1n)": first,
-            "v(xdut.out2p)": second, "v(xdut.out2n)": second} | stages
+    chp, chn = chopper(time, supply, first_toggle, crossed)
+    return {"time": time, "v(clk)": synthetic.clock(time), "v(vcm)": vcm, "v(vdd)": supply,
+            "v(xdut.out1p)": first, "v(xdut.out1n)": first, "v(xdut.out2p)": second, "v(xdut.out2n)": second,
+            "v(xdut.chp)": chp, "v(xdut.chn)": chn} | stages
 
 
 class Startup(unittest.TestCase):
@@ -65,6 +86,49 @@ class Startup(unittest.TestCase):
     def test_never_settling_fails(self):
         with self.assertRaises(MeasureError):
             self.measure(run(8, 28))
+
+    def test_first_chop_toggle(self):
+        self.assertEqual(self.measure(run(8, 8, first_toggle=7))["chop_toggle_cycles"], 7)
+        self.assertEqual(self.measure(run(8, 8, first_toggle=12))["chop_toggle_cycles"], 12)
+
+    def test_first_chop_toggle_from_either_state(self):
+        self.assertEqual(self.measure(run(8, 8, first_toggle=7, crossed=True))["chop_toggle_cycles"], 7)
+
+    def test_chop_toggle_during_the_ramp(self):
+        # at half the final supply this toggle would not count until cycle 4
+        self.assertEqual(self.measure(run(8, 8, first_toggle=3))["chop_toggle_cycles"], 3)
+
+    def test_chop_phases_that_never_toggle_fail(self):
+        with self.assertRaisesRegex(MeasureError, "never toggle"):
+            self.measure(run(8, 8, first_toggle=None))
+
+    def test_chop_overlap_after_the_ramp_fails(self):
+        columns = run(8, 8)
+        time = columns["time"]
+        both = (time > 12 * PERIOD + 100e-9) & (time < 12 * PERIOD + 103e-9)
+        columns["v(xdut.chn)"] = np.where(both, columns["v(vdd)"], columns["v(xdut.chn)"])
+        columns["v(xdut.chp)"] = np.where(both, columns["v(vdd)"], columns["v(xdut.chp)"])
+        with self.assertRaisesRegex(MeasureError, "both above half the supply"):
+            self.measure(columns)
+
+    def test_chop_overlap_early_in_the_ramp_is_allowed(self):
+        columns = run(8, 8)
+        time = columns["time"]
+        both = (time > 400e-9) & (time < 410e-9)
+        columns["v(xdut.chn)"] = np.where(both, columns["v(vdd)"], columns["v(xdut.chn)"])
+        self.assertEqual(self.measure(columns)["chop_toggle_cycles"], 7)
+
+    def test_missing_chop_column_fails(self):
+        columns = run(8, 8)
+        del columns["v(xdut.chn)"]
+        with self.assertRaisesRegex(MeasureError, "lacks v\\(xdut.chn\\)"):
+            self.measure(columns)
+
+    def test_missing_supply_fails(self):
+        columns = run(8, 8)
+        del columns["v(vdd)"]
+        with self.assertRaisesRegex(MeasureError, "lacks v\\(vdd\\)"):
+            self.measure(columns)
 
     def test_missing_file_fails(self):
         with tempfile.TemporaryDirectory() as folder, self.assertRaises(MeasureError):
