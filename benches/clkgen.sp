@@ -1,5 +1,6 @@
 clkgen and dacdrv driving the switch gates of both integrators and the comparator
 .include ../spice/clkgen.spice
+.include ../spice/bias.spice
 .include ../spice/dacdrv.spice
 .include ../spice/int1.spice
 .include ../spice/sc2.spice
@@ -27,7 +28,7 @@ vclk clks 0 pulse(0 {vdd} 5n 0.5n 0.5n {period/2-0.5n} {period})
 rclk clks clk 50
 rchop vload chop 1k
 
-Xclock vdd 0 clk chop phi1 phi1b phi1e phi2 phi2b phi2e chp chn clkgen
+Xclock vdd 0 clk chop ibias phi1 phi1b phi1e phi2 phi2b phi2e chp chn clkgen
 Xdrive vdd 0 phi2 q qb rpp rnp rpn rnn dacdrv
 
 * comparator input changes sign in every phase 2, so q alternates and every dac gate switches
@@ -39,10 +40,13 @@ Xcomparator vload 0 compp compn phi1e q qb comparator
 
 * both switched-capacitor cells, analog ports held near their levels in the modulator
 * The first integrator is the drawn cell itself, so its extraction carries the clock wiring and gate loads as
-* drawn. Its amplifier runs from its own bias current.
+* drawn. Its amplifier and the chop timer take their bias from the bias cell.
 rin1p vcm in1p 1k
 rin1n vcm in1n 1k
-iibn1 ibn1 0 10u
+* bias of the amplifier and of the chop timer, from the bias cell
+iibias 0 ibias 10u
+ribias ibias 0 10meg
+Xbias vload 0 ibias ibn1 ibn2 vcmi_bias bias
 Xint1 vload 0 in1p in1n refp refn vcm vcmi out1p out1n phi1 phi1b phi1e phi2 phi2e rpp rnp rpn rnn ibn1 chp chn int1
 rvg2p vcmi vg2p 1k
 rvg2n vcmi vg2n 1k

@@ -2,6 +2,7 @@ comparator decision time after an opposite decision, hysteresis and offset
 .include ../spice/comparator.spice
 .include ../spice/clkgen.spice
 .include ../spice/dacdrv.spice
+.include ../spice/bias.spice
 
 .param vcm={vdd/2}
 .param period=390.625n
@@ -31,7 +32,11 @@ rvcmi vcmi0 vcmi 50
 vclk clksrc 0 pulse(0 {vdd} {first-0.25n} 0.5n 0.5n {period/2-0.5n} {period})
 rclk clksrc clk 50
 rchop vdd chop 1k
-Xclock vdd 0 clk chop phi1 phi1b phi1e phi2 phi2b phi2e chp chn clkgen
+* bias reference of the clock generator's chop timer
+iibias 0 ibias 10u
+ribias ibias 0 10meg
+Xbias vdd 0 ibias ibn1 ibn2 vcmi_bias bias
+Xclock vdd 0 clk chop ibias phi1 phi1b phi1e phi2 phi2b phi2e chp chn clkgen
 
 * Start the operating point from phase 2, where the clock stands at time zero. Without this hint the operating
 * point fails at ss_cold (gmin and source stepping both give up).

@@ -13,22 +13,26 @@ set wr_vecnames
 run
 wrdata step.txt v(clk) v(outp) v(outn) v(xdut.xota.x1p) v(xdut.xota.x1n)
 
-foreach state a b
-  if $state = a
+* state 1 is a, the straight chopper, and state 2 is b, the crossed one
+foreach state 1 2
+  if $state = 1
     alterparam chopstart = 781.25n
+    set name = a
   else
     alterparam chopstart = 390.625n
+    set name = b
   end
-  foreach sign pos neg
-    if $sign = pos
-      alterparam sign = 1
+  foreach sign 1 -1
+    if $sign = 1
+      set kind = pos
     else
-      alterparam sign = -1
+      set kind = neg
     end
+    alterparam sign = $sign
     reset
     option reltol=1e-6
     run
-    wrdata chop_{$state}_{$sign}.txt v(clk) v(outp) v(outn) v(chp) v(chn)
+    wrdata chop_{$name}_{$kind}.txt v(clk) v(outp) v(outn) v(chp) v(chn)
   end
 end
 .endc

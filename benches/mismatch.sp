@@ -1,4 +1,4 @@
-mismatch: untrimmed offsets of the first integrator and the comparator, and the Cs1 to Ci1 ratio
+mismatch: untrimmed offsets of the first integrator, straight and chopped, and of the comparator, and the Cs1 to Ci1 ratio
 .include ../spice/bias.spice
 .include ../spice/clkgen.spice
 .include ../spice/dacdrv.spice
@@ -6,7 +6,7 @@ mismatch: untrimmed offsets of the first integrator and the comparator, and the 
 .include ../spice/int2.spice
 .include ../spice/comparator.spice
 .param period={1/2.56meg}
-.param cycles=11
+.param straight=11 cycles=24
 .param first=21m
 .param window=100n
 
@@ -26,8 +26,12 @@ vclk clk_source 0 pulse(0 {vdd} {period/2} 0.5n 0.5n {period/2-0.5n} {period})
 rclk clk_source clk 50
 .include breakpoints.inc
 
+* the chopper straight for eleven cycles, then chopping
+vchop chop_source 0 pwl(0 0 {straight*period} 0 {straight*period+1n} {vdd})
+rchop chop_source chop 1k
+
 Xbias vdd 0 ibias ibn1 ibn2 vcmi bias
-Xclock vdd 0 clk phi1 phi1b phi1e phi2 phi2b phi2e clkgen
+Xclock vdd 0 clk chop ibias phi1 phi1b phi1e phi2 phi2b phi2e chp chn clkgen
 
 * first integrator at zero input, its dac alternating every cycle
 vinp inp_source 0 {vdd/2}
@@ -39,7 +43,7 @@ vdacb dacb_source 0 pulse({vdd} 0 {period/2+5n} 0.3n 0.3n {period-0.3n} {2*perio
 rdac dac_source dac 1k
 rdacb dacb_source dacb 1k
 Xdac vdd 0 phi2 dac dacb rpp rnp rpn rnn dacdrv
-Xdut vdd 0 inp inn refp refn vcm vcmi outp outn phi1 phi1b phi1e phi2 phi2e rpp rnp rpn rnn ibn1 int1
+Xdut vdd 0 inp inn refp refn vcm vcmi outp outn phi1 phi1b phi1e phi2 phi2e rpp rnp rpn rnn ibn1 chp chn int1
 
 * the second integrator is the load
 Xload vdd 0 outp outn refp refn vcm vcmi out2p out2n phi1 phi1b phi1e phi2 phi2e rpp rnp rpn rnn ibn2 int2
@@ -81,8 +85,9 @@ cota2n cinn 0 0.25p
 * the clock starts in phase 2, and a plain operating point can't find that at ss_cold
 .nodeset v(phi1)=0 v(phi1b)={vdd} v(phi1e)=0 v(phi2)={vdd} v(phi2b)=0 v(phi2e)={vdd}
 .nodeset v(q)=0 v(qb)={vdd}
+.nodeset v(xclock.state)=0 v(xclock.held)={vdd} v(chp)={vdd} v(chn)=0
 
-.save v(clk) v(vdd) v(dac) v(outp) v(outn) v(xdut.vgp) v(xdut.vgn) v(phi1e) v(q) v(qb) v(srcp) v(srcn)
+.save v(clk) v(vdd) v(dac) v(outp) v(outn) v(xdut.vgp) v(xdut.vgn) v(phi1e) v(q) v(qb) v(srcp) v(srcn) v(chp) v(chn)
 .tran 0.5n {cycles*period+10n} 0 10n
 
 .control
@@ -90,6 +95,6 @@ run
 rusage trantime
 set wr_singlescale
 set wr_vecnames
-wrdata mismatch.txt v(clk) v(vdd) v(dac) v(outp) v(outn) v(xdut.vgp) v(xdut.vgn) v(phi1e) v(q) v(qb) v(srcp) v(srcn)
+wrdata mismatch.txt v(clk) v(vdd) v(dac) v(outp) v(outn) v(xdut.vgp) v(xdut.vgn) v(phi1e) v(q) v(qb) v(srcp) v(srcn) v(chp) v(chn)
 .endc
 .end

@@ -1,4 +1,4 @@
-ota1_ac: first integrator amplifier, differential and common-mode loop gains with each phase held
+ota1_ac: first integrator amplifier, differential and common-mode loop gains with each phase and chop state held
 * The first integrator, int1_broken, is written into the run folder by measure/ota1_ac.py from the netlist that
 * is signed off (the extraction of int1 once it is drawn), with the loops opened by connectivity. The script also
 * supplies the corner's header and the input common-mode offset vicm.
@@ -27,6 +27,10 @@ vclk clk_pulse 0 dc 0 pulse(0 {vdd} {period/2} 0.5n 0.5n {period/2-0.5n} {period
 vclk_hold clk_source clk_pulse dc 0
 rclk clk_source clk 50
 
+* chopping on
+vchop chop_source 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+rchop chop_source chop 1k
+
 * the dac alternates every cycle, so the output steps by 0.2 V each phase 2 and returns
 vq q_source 0 dc 0 pulse(0 {vdd} {period/2+5n} 0.3n 0.3n {period-0.3n} {2*period})
 vqb qb_source 0 dc {vdd} pulse({vdd} 0 {period/2+5n} 0.3n 0.3n {period-0.3n} {2*period})
@@ -40,12 +44,12 @@ rinp inp_source inp 1k
 rinn inn_source inn 1k
 
 Xbias vdd 0 ibias ibn1 ibn2 vcmi bias
-Xclock vdd 0 clk phi1 phi1b phi1e phi2 phi2b phi2e clkgen
+Xclock vdd 0 clk chop ibias phi1 phi1b phi1e phi2 phi2b phi2e chp chn clkgen
 Xdac vdd 0 phi2 q qb rpp rnp rpn rnn dacdrv
 
 * first integrator, broken at the amplifier outputs and at cmc
 vsupply_int1 vdd vdd_int1 0
-Xint1 vdd_int1 0 inp inn refp refn vcm vcmi outp outn phi1 phi1b phi1e phi2 phi2e rpp rnp rpn rnn ibn1
+Xint1 vdd_int1 0 inp inn refp refn vcm vcmi outp outn phi1 phi1b phi1e phi2 phi2e rpp rnp rpn rnn ibn1 chp chn
 + drivep driven cmc_gate cmc_drive vgp vgn stage1p stage1n int1_broken
 
 * second integrator as the load
@@ -84,11 +88,15 @@ lh_out2n out2n h_out2n 1e12
 vh_out2n h_out2n 0 dc 0
 lh_cmc2 cmc2 h_cmc2 1e12
 vh_cmc2 h_cmc2 0 dc 0
+lh_chp chp h_chp 1e12
+vh_chp h_chp 0 dc 0
+lh_chn chn h_chn 1e12
+vh_chn h_chn 0 dc 0
 
 .save v(vdd) v(vcm) v(vgp) v(vgn) v(outp) v(outn) v(drivep) v(driven) v(cmc_gate) v(cmc_drive)
 + v(stage1p) v(stage1n) i(vinjp) i(vinjn) i(vinjc) i(vsupply_int1)
-+ v(vg2p) v(vg2n) v(out2p) v(out2n) v(cmc2)
-.tran 0.5n 6445n 0 1n uic
++ v(vg2p) v(vg2n) v(out2p) v(out2n) v(cmc2) v(chp) v(chn)
+.tran 0.5n 6836n 0 1n uic
 
 * A shunt of 1e12 Ohm on every node lets the held operating point converge at ss_cold, where it otherwise
 * fails with every stepping method. It moves the loop gain by less than 0.01 dB above 10 Hz.
@@ -104,19 +112,29 @@ let supply = v(vdd)[length(time)-1]
 * capacitors (a 250 deg phase swing between 10 and 40 Hz at tt in phase 2), which the clocked circuit, refreshed
 * every 390 ns, never has. The amplifier gain is flat from 10 Hz to past 600 Hz.
 
-* the sixteenth cycle ends phase 1 at 6250 ns and the phase 2 after it at 6445 ns
+* The sixteenth cycle ends phase 1 at 6250 ns and the phase 2 after it at 6445 ns, the seventeenth 390.6 ns
+* later. The chopper flips early in each phase 1, so the two cycles hold the two chop states.
+foreach cycle 1 2
 foreach phase 2 1
   setplot tran1
   if $phase = 1
-    set held_at = 6248n
+    if $cycle = 1
+      set held_at = 6248n
+    else
+      set held_at = 6638.6n
+    end
     alter vclk_hold dc = $&supply
   else
-    set held_at = 6443n
+    if $cycle = 1
+      set held_at = 6443n
+    else
+      set held_at = 6833.6n
+    end
     alter vclk_hold dc = 0
   end
   let late = time gt $held_at
   let sample = length(time) - length(time)*mean(late)
-  foreach node vgp vgn outp outn cmc_gate vg2p vg2n out2p out2n cmc2
+  foreach node vgp vgn outp outn cmc_gate vg2p vg2n out2p out2n cmc2 chp chn
     let held = v($node)[sample]
     alter vh_$node dc = $&held
   end
@@ -127,7 +145,10 @@ foreach phase 2 1
   let stage1 = (v(stage1p)+v(stage1n))/2
   let supply_current = i(vsupply_int1)
   let outdiff = v(outp)-v(outn)
-  wrdata op_p{$phase}.txt outcm vcmv stage1 supply_current outdiff
+  let chpv = v(chp)
+  let chnv = v(chn)
+  let supplyv = v(vdd)
+  wrdata op_p{$phase}_c{$cycle}.txt outcm vcmv stage1 supply_current outdiff chpv chnv supplyv
 
   * differential loop, voltage then current injected at the amplifier outputs
   alter vinjp acmag = 0.5
@@ -142,7 +163,7 @@ foreach phase 2 1
   let vy_im = imag(vy)
   let vin_re = real(vin)
   let vin_im = imag(vin)
-  wrdata dm_p{$phase}_v.txt vx_re vx_im vy_re vy_im vin_re vin_im
+  wrdata dm_p{$phase}_c{$cycle}_v.txt vx_re vx_im vy_re vy_im vin_re vin_im
   alter vinjp acmag = 0
   alter vinjn acmag = 0
 
@@ -155,7 +176,7 @@ foreach phase 2 1
   let ix_im = imag(ix)
   let iy_re = real(iy)
   let iy_im = imag(iy)
-  wrdata dm_p{$phase}_i.txt ix_re ix_im iy_re iy_im
+  wrdata dm_p{$phase}_c{$cycle}_i.txt ix_re ix_im iy_re iy_im
   alter iinjp acmag = 0
   alter iinjn acmag = 0
 
@@ -168,7 +189,7 @@ foreach phase 2 1
   let vx_im = imag(vx)
   let vy_re = real(vy)
   let vy_im = imag(vy)
-  wrdata cm_p{$phase}_v.txt vx_re vx_im vy_re vy_im
+  wrdata cm_p{$phase}_c{$cycle}_v.txt vx_re vx_im vy_re vy_im
   alter vinjc acmag = 0
 
   alter iinjc acmag = 1
@@ -179,8 +200,9 @@ foreach phase 2 1
   let ix_im = imag(ix)
   let iy_re = real(iy)
   let iy_im = imag(iy)
-  wrdata cm_p{$phase}_i.txt ix_re ix_im iy_re iy_im
+  wrdata cm_p{$phase}_c{$cycle}_i.txt ix_re ix_im iy_re iy_im
   alter iinjc acmag = 0
+end
 end
 .endc
 .end

@@ -39,7 +39,7 @@ rinn inn_source inn 1k
 
 Xbias vdd 0 ibias ibn1 ibn2 vcmi bias
 rchop vdd chop 1k
-Xclock vdd 0 clk chop phi1 phi1b phi1e phi2 phi2b phi2e chp chn clkgen
+Xclock vdd 0 clk chop ibias phi1 phi1b phi1e phi2 phi2b phi2e chp chn clkgen
 Xdac vdd 0 phi2 q qb rpp rnp rpn rnn dacdrv
 
 * second integrator from its leaves, broken at the amplifier outputs and at cmc

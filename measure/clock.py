@@ -136,6 +136,7 @@ def chop_edges(time, waves, vdd, starts, window):
         "chop_delay_min_ns": min(after_s4) * 1e9,
         "chop_delay_max_ns": max(after_s4) * 1e9,
         "chop_after_phase1_min_ns": min(after_phase1) * 1e9,
+        "chop_after_phase1_max_ns": max(after_phase1) * 1e9,
         "chop_gap_ns": min(gaps) * 1e9,
     }
 

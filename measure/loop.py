@@ -21,13 +21,13 @@ def complex_column(columns, name):
     return columns[f"{name}_re"] + 1j * columns[f"{name}_im"]
 
 
-def read_break(folder, loop, phase):
+def read_break(folder, loop, phase, cycle=""):
     """Frequency, loop gain and, for the differential loop, the amplifier gain under its load."""
     voltage_names = ["frequency", "vx_re", "vx_im", "vy_re", "vy_im"]
     if loop == "dm":
         voltage_names += ["vin_re", "vin_im"]
-    voltage_path = folder / f"{loop}_p{phase}_v.txt"
-    current_path = folder / f"{loop}_p{phase}_i.txt"
+    voltage_path = folder / f"{loop}_p{phase}{cycle}_v.txt"
+    current_path = folder / f"{loop}_p{phase}{cycle}_i.txt"
     voltage = read(voltage_path, voltage_names)
     current = read(current_path, ["frequency", "ix_re", "ix_im", "iy_re", "iy_im"])
 
@@ -93,9 +93,9 @@ def unity_crossing(frequency, gain, what="loop"):
     return 10 ** log_f, min(margins)
 
 
-def operating_point(folder, phase):
+def operating_point(folder, phase, cycle=""):
     """Output common-mode error, first-stage level and supply current of the held phase."""
-    path = folder / f"op_p{phase}.txt"
+    path = folder / f"op_p{phase}{cycle}.txt"
     columns = read(path, ["outcm", "vcmv", "stage1", "supply_current"])
     if len(columns["outcm"]) != 1:
         raise MeasureError(f"{path} holds {len(columns['outcm'])} rows, not one operating point")
@@ -106,27 +106,58 @@ def operating_point(folder, phase):
     return error, float(columns["stage1"][0]), float(columns["supply_current"][0])
 
 
-def measure(folder):
+def chop_state(folder, phase, cycle):
+    """Chop state of a held phase from its operating point: a with chp high and chn low, b the reverse."""
+    path = folder / f"op_p{phase}{cycle}.txt"
+    columns = read(path, ["chpv", "chnv", "supplyv"])
+    supply = float(columns["supplyv"][0])
+    if not 0.5 < supply < 2.0:
+        raise MeasureError(f"{path}: a supply of {supply:.3g} V is not a plausible vdd")
+    high = [float(columns[name][0]) > supply / 2 for name in ("chpv", "chnv")]
+    low = [float(columns[name][0]) < 0.1 * supply for name in ("chpv", "chnv")]
+    if high[0] and low[1]:
+        return "a"
+    if high[1] and low[0]:
+        return "b"
+    raise MeasureError(f"{path}: the chop phases stand at {columns['chpv'][0]:.3g} and {columns['chnv'][0]:.3g} V, "
+                       "which is no chop state")
+
+
+def held_cases(folder, cycles):
+    """(phase, file suffix, name suffix) of every held case; with cycles, the two chop states in each phase."""
+    if not cycles:
+        return [(phase, "", "") for phase in PHASES]
+    cases = []
+    for phase in PHASES:
+        states = [chop_state(folder, phase, f"_{cycle}") for cycle in cycles]
+        if sorted(states) != ["a", "b"]:
+            raise MeasureError(f"phase {phase}: the held cycles stand in chop states {states}, not in both")
+        cases += [(phase, f"_{cycle}", f"_{state}") for cycle, state in zip(cycles, states)]
+    return cases
+
+
+def measure(folder, cycles=()):
+    """Gain and margins of both loops, the lowest over the held phases and, with cycles, over both chop states."""
     figures = {}
     gains, margins, cm_margins, errors, stage1, currents = [], [], [], [], [], []
-    for phase in PHASES:
-        error, level, current = operating_point(folder, phase)
+    for phase, cycle, state in held_cases(folder, cycles):
+        error, level, current = operating_point(folder, phase, cycle)
         errors.append(error)
         stage1.append(level)
         currents.append(current)
 
-        frequency, gain, amplifier = read_break(folder, "dm", phase)
-        unity, margin = unity_crossing(frequency, gain, f"differential loop, phase {phase}")
+        frequency, gain, amplifier = read_break(folder, "dm", phase, cycle)
+        unity, margin = unity_crossing(frequency, gain, f"differential loop, phase {phase}{state}")
         gains.append(20 * np.log10(abs(amplifier[0])))
         margins.append(margin)
-        figures[f"unity_p{phase}_mhz"] = unity / 1e6
-        figures[f"pm_p{phase}_deg"] = margin
+        figures[f"unity_p{phase}{state}_mhz"] = unity / 1e6
+        figures[f"pm_p{phase}{state}_deg"] = margin
 
-        frequency, gain, _ = read_break(folder, "cm", phase)
-        unity, margin = unity_crossing(frequency, gain, f"common-mode loop, phase {phase}")
+        frequency, gain, _ = read_break(folder, "cm", phase, cycle)
+        unity, margin = unity_crossing(frequency, gain, f"common-mode loop, phase {phase}{state}")
         cm_margins.append(margin)
-        figures[f"cm_unity_p{phase}_mhz"] = unity / 1e6
-        figures[f"cm_pm_p{phase}_deg"] = margin
+        figures[f"cm_unity_p{phase}{state}_mhz"] = unity / 1e6
+        figures[f"cm_pm_p{phase}{state}_deg"] = margin
 
     figures["gain_db"] = min(gains)
     figures["pm_deg"] = min(margins)

@@ -10,7 +10,9 @@ from .waveform import MeasureError, report
 
 DECK = Path("benches/ota1_ac.sp")
 # the ports of int1 and the drive, control, virtual-ground and first-stage nets that the deck reaches
-PORTS = 28
+PORTS = 30
+# the two held cycles of the deck, one in each chop state
+CYCLES = ("c1", "c2")
 ERROR_PATTERN = re.compile(r"(?im)^.*(error|timestep too small|singular matrix|aborted|no such vector).*$")
 
 
@@ -51,7 +53,7 @@ def measure(root, folder, netlist, header, vicm):
     (folder / "int1_broken.spice").write_text(subckt)
     (folder / "run.sp").write_text(deck_text(root, header, vicm))
     simulate(folder)
-    figures = loop.measure(folder)
+    figures = loop.measure(folder, CYCLES)
     figures["moved_drains"] = float(broken.moved_drains)
     figures["moved_plates"] = float(broken.moved_plates)
     figures["moved_gates"] = float(broken.moved_gates)

@@ -1,4 +1,4 @@
-.subckt clkgen vdd vss clk chop phi1 phi1b phi1e phi2 phi2b phi2e chp chn
+.subckt clkgen vdd vss clk chop ibias phi1 phi1b phi1e phi2 phi2b phi2e chp chn
 
 * phase 1 starts on clk high once phase 2 has been off for the non-overlap time
 XR1 phi2b done2 vss rppd w=0.5u l=60u $ 31 kOhm, high enough to leave the phi2b edge sharp
@@ -33,54 +33,55 @@ XMP9 phi2 late2b vdd vdd sg13_lv_pmos w=1.1u l=0.13u
 XMN10 phi2b phi2 vss vss sg13_lv_nmos w=0.4u l=0.13u $ only XR1 and the wire, but fed back
 XMP10 phi2b phi2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* chop divider, clocked as phase 1 starts
+* chop divider
 * The next state is chop and not the present one, so the chopper toggles every cycle while chop is high and
-* returns to the straight state (chp high) once chop is low. chop is only read at the phi1e edge, so a change on
-* the pin never flips the chopper during a charge transfer.
-XDI1 vdd vss phi1e ckb clkgen_inv wn=0.3u wp=0.6u $ a light load on phi1e
-XDI2 vdd vss ckb ck clkgen_inv wn=0.3u wp=0.6u
-XDI3 vdd vss chop chopb clkgen_inv wn=0.3u wp=0.6u
+* returns to the straight state (chp high) once chop is low. The master takes chop in phase 2 and closes as phase
+* 1 starts, and the slave opens only once the timer below has run, so a change on the pin never flips the chopper
+* during a charge transfer.
+XDI1 vdd vss chop chopb clkgen_inv wn=0.3u wp=0.6u
 XDN vdd vss chopb state next clkgen_nor2 wn=0.3u wp=1.2u
 
-* master, open while phi1e is low
-XTM1n next ckb master vss sg13_lv_nmos w=0.3u l=0.13u
-XTM1p next ck master vdd sg13_lv_pmos w=0.6u l=0.13u
+* master, open while phi2 is high
+XTM1n next phi2 master vss sg13_lv_nmos w=0.3u l=0.13u
+XTM1p next phi2b master vdd sg13_lv_pmos w=0.6u l=0.13u
 XMI1 vdd vss master masterb clkgen_inv wn=0.3u wp=0.6u
 XMI2 vdd vss masterb masterf clkgen_inv wn=0.15u wp=0.3u $ weak keeper
-XTM2n masterf ck master vss sg13_lv_nmos w=0.15u l=0.13u
-XTM2p masterf ckb master vdd sg13_lv_pmos w=0.3u l=0.13u
+XTM2n masterf phi2b master vss sg13_lv_nmos w=0.15u l=0.13u
+XTM2p masterf phi2 master vdd sg13_lv_pmos w=0.3u l=0.13u
 
-* slave, open while phi1e is high
-* The keeper pulls held up harder than the forward inverter pulls state up, so a supply ramp leaves the divider
-* in the straight state and never at its midpoint.
-XTS1n masterb ck held vss sg13_lv_nmos w=0.3u l=0.13u
-XTS1p masterb ckb held vdd sg13_lv_pmos w=0.6u l=0.13u
-XSI1 vdd vss held state clkgen_inv wn=0.6u wp=0.3u $ strong pull-down, weak pull-up
+* timer, precharged outside phase 1 and run down by a copy of ibias in phase 1
+* The delay is C (vdd - Vth) / I. The slow corners have the larger capacitor and the lower supply, the fast ones
+* the smaller capacitor and the higher supply, so the delay stays near 13 ns at all four corners, where an rc spreads
+* from 0.8 to 1.2 of its value.
+XTP timer phi1 vdd vdd sg13_lv_pmos w=1u l=0.13u $ precharge, done within the 190 ns of phase 2
+XTC timer vss cap_cmim w=4.28u l=4.28u $ 27.5 fF, about 42 fF with the drains and gate on timer
+XTMT timer ibias tail vss sg13_lv_nmos w=10u l=1u $ one finger of the ibias diode, as in bias
+XTMB tail ibias foot vss sg13_lv_nmos w=2u l=2u $ 2.5 uA
+XTN foot phi1 vss vss sg13_lv_nmos w=1u l=0.13u $ below the mirror, so timer shares no charge with its drain
+XTI1 vdd vss timer strobe clkgen_inv wn=0.3u wp=0.6u $ threshold near mid-rail
+XTI2 vdd vss strobe strobeb clkgen_inv wn=0.3u wp=0.6u
+
+* slave, open once the timer has run
+* The keeper pulls held up harder than it pulls it down, so a supply ramp leaves the divider in the straight
+* state and never at its midpoint.
+XTS1n masterb strobe held vss sg13_lv_nmos w=0.3u l=0.13u
+XTS1p masterb strobeb held vdd sg13_lv_pmos w=0.6u l=0.13u
+XSI1 vdd vss held state clkgen_inv wn=0.3u wp=0.6u
 XSI2 vdd vss state heldf clkgen_inv wn=0.15u wp=0.6u $ keeper, strong pull-up
-XTS2n heldf ckb held vss sg13_lv_nmos w=0.15u l=0.13u
-XTS2p heldf ck held vdd sg13_lv_pmos w=0.3u l=0.13u
-
-* delay into the middle of phase 1
-* The rc sets when the chopper switches, clear of the comparator's decision and of both charge transfers. It
-* is driven from a balanced inverter, since the keeper-biased state node rises and falls at unequal rates.
-XDB vdd vss held drive clkgen_inv wn=0.6u wp=1.2u
-XRD drive late vss rppd w=0.5u l=166u $ 86 kOhm
-XCD late vss cap_cmim w=11.5u l=11.5u $ 200 fF, 12 ns to mid-rail with XRD
-XDI4 vdd vss late lateb clkgen_inv wn=0.8u wp=1u $ threshold near mid-rail, so both edges see the same delay
-XDI5 vdd vss lateb crossed clkgen_inv wn=0.3u wp=0.6u
-XDI6 vdd vss crossed straight clkgen_inv wn=0.3u wp=0.6u
+XTS2n heldf strobeb held vss sg13_lv_nmos w=0.15u l=0.13u
+XTS2p heldf strobe held vdd sg13_lv_pmos w=0.3u l=0.13u
+XDI4 vdd vss state straight clkgen_inv wn=0.3u wp=0.6u
+XDI5 vdd vss straight crossed clkgen_inv wn=0.3u wp=0.6u
 
 * non-overlapping chop phases
-* Each phase may rise only once the other has fallen at its own gates and a further rc delay has passed.
-XNP vdd vss crossed chnlate chpset clkgen_nor2 wn=0.3u wp=1.2u
-XNN vdd vss straight chplate chnset clkgen_nor2 wn=0.3u wp=1.2u
-XBP1 vdd vss chpset chpsetb clkgen_inv wn=0.3u wp=0.6u
-XBP2 vdd vss chpsetb chp clkgen_inv wn=1u wp=2.5u $ 60 fF of chopper gates in 0.3 ns
-XBN1 vdd vss chnset chnsetb clkgen_inv wn=0.3u wp=0.6u
-XBN2 vdd vss chnsetb chn clkgen_inv wn=1u wp=2.5u
-XRP chp chplate vss rppd w=0.5u l=25u $ 13 kOhm
+* Each phase may rise only once the other's gate drive has turned and a further rc delay has passed.
+XNP vdd vss straight chnlate chpb clkgen_nand2
+XNN vdd vss crossed chplate chnb clkgen_nand2
+XBP vdd vss chpb chp clkgen_inv wn=1u wp=2.5u $ 60 fF of chopper gates in 0.3 ns
+XBN vdd vss chnb chn clkgen_inv wn=1u wp=2.5u
+XRP chpb chplate vss rppd w=0.5u l=25u $ 13 kOhm
 XCP chplate vss cap_cmim w=6.3u l=6.3u $ 60 fF, 0.8 ns with XRP
-XRN chn chnlate vss rppd w=0.5u l=25u
+XRN chnb chnlate vss rppd w=0.5u l=25u
 XCN chnlate vss cap_cmim w=6.3u l=6.3u
 
 * wire loads
@@ -101,12 +102,10 @@ XCW14 phi2e vss cparasitic c=5f
 XCW15 master vss cparasitic c=1f
 XCW16 held vss cparasitic c=1f
 XCW17 state vss cparasitic c=1f
-XCW23 drive vss cparasitic c=1f
-XCW18 late vss cparasitic c=1f
-XCW19 chpset vss cparasitic c=1f
-XCW20 chnset vss cparasitic c=1f
-XCW21 chp vss cparasitic c=10f
-XCW22 chn vss cparasitic c=10f
+XCW18 timer vss cparasitic c=2f
+XCW19 next vss cparasitic c=1f
+XCW20 chp vss cparasitic c=10f
+XCW21 chn vss cparasitic c=10f
 .ends clkgen
 
 .subckt clkgen_nand2 vdd vss a b y

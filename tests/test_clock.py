@@ -138,6 +138,7 @@ class Clock(unittest.TestCase):
         self.assertAlmostEqual(found["chop_delay_min_ns"], 12.0, delta=0.05)
         self.assertAlmostEqual(found["chop_delay_max_ns"], 13.0, delta=0.05)
         self.assertAlmostEqual(found["chop_after_phase1_min_ns"], 8.8, delta=0.05)
+        self.assertAlmostEqual(found["chop_after_phase1_max_ns"], 9.8, delta=0.05)
         self.assertAlmostEqual(found["chop_gap_ns"], 1.0, delta=0.05)
 
     def test_chop_delays_follow_the_edges(self):
@@ -145,6 +146,7 @@ class Clock(unittest.TestCase):
         self.assertAlmostEqual(found["chop_delay_min_ns"], 9.0, delta=0.05)
         self.assertAlmostEqual(found["chop_delay_max_ns"], 17.5, delta=0.05)
         self.assertAlmostEqual(found["chop_after_phase1_min_ns"], 5.8, delta=0.05)
+        self.assertAlmostEqual(found["chop_after_phase1_max_ns"], 14.3, delta=0.05)
         self.assertAlmostEqual(found["chop_gap_ns"], 1.5, delta=0.05)
 
     def test_one_late_chop_edge_sets_the_maximum(self):

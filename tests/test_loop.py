@@ -57,10 +57,12 @@ def write_break(folder, name, gain, amplifier=None):
                     {"frequency": f, "ix_re": ix.real, "ix_im": ix.imag, "iy_re": iy.real, "iy_im": iy.imag})
 
 
-def write_op(folder, phase, offset=0.0015, stage1=0.40, current=130e-6):
-    synthetic.write(folder / f"op_p{phase}.txt",
-                    {"vdd": np.array([1.2]), "outcm": np.array([0.6 + offset]), "vcmv": np.array([0.6]),
-                     "stage1": np.array([stage1]), "supply_current": np.array([current])})
+def write_op(folder, phase, offset=0.0015, stage1=0.40, current=130e-6, cycle="", chop=None):
+    columns = {"vdd": np.array([1.2]), "outcm": np.array([0.6 + offset]), "vcmv": np.array([0.6]),
+               "stage1": np.array([stage1]), "supply_current": np.array([current])}
+    if chop is not None:
+        columns.update(chpv=np.array([chop[0]]), chnv=np.array([chop[1]]), supplyv=np.array([1.2]))
+    synthetic.write(folder / f"op_p{phase}{cycle}.txt", columns)
 
 
 def flat(dc_db):
@@ -76,6 +78,47 @@ def write_bench(folder, dm=(DM, DM), cm=(CM, CM), amplifier=(flat(72), flat(72))
         write_op(folder, phase, offsets[phase - 1], stage1=0.40 + 0.01 * phase, current=(128e-6, 131e-6)[phase - 1])
         write_break(folder, f"dm_p{phase}", dm[phase - 1], amplifier[phase - 1])
         write_break(folder, f"cm_p{phase}", cm[phase - 1])
+
+
+STRAIGHT, CROSSED = (1.2, 0.0), (0.0, 1.2)
+
+
+def write_chopped(folder, margins, first=STRAIGHT, second=CROSSED):
+    """Both phases held in two cycles, one in each chop state; margins maps (phase, cycle) to a second pole."""
+    for phase in loop.PHASES:
+        for cycle, chop in (("_c1", first), ("_c2", second)):
+            write_op(folder, phase, cycle=cycle, chop=chop)
+            write_break(folder, f"dm_p{phase}{cycle}", two_pole(2500, 4e3, margins[(phase, cycle)]), flat(72))
+            write_break(folder, f"cm_p{phase}{cycle}", CM)
+
+
+class ChopStates(unittest.TestCase):
+    CYCLES = ("c1", "c2")
+
+    def test_lowest_of_the_four_margins_in_either_order(self):
+        poles = {(1, "_c1"): 40e6, (1, "_c2"): 30e6, (2, "_c1"): 25e6, (2, "_c2"): 12e6}
+        _, low_margin = expected_margin(2500, 4e3, 12e6)
+        for first, second, state in ((STRAIGHT, CROSSED, "b"), (CROSSED, STRAIGHT, "a")):
+            with self.subTest(first=first), tempfile.TemporaryDirectory() as name:
+                write_chopped(Path(name), poles, first, second)
+                figures = loop.measure(Path(name), self.CYCLES)
+                self.assertAlmostEqual(figures["pm_deg"], low_margin, delta=0.5)
+                self.assertAlmostEqual(figures[f"pm_p2_{state}_deg"], low_margin, delta=0.5)
+                self.assertEqual(len([name for name in figures if name.startswith("pm_p")]), 4)
+
+    def test_one_state_twice_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            write_chopped(Path(name), dict.fromkeys([(1, "_c1"), (1, "_c2"), (2, "_c1"), (2, "_c2")], 25e6),
+                          STRAIGHT, STRAIGHT)
+            with self.assertRaisesRegex(MeasureError, "both"):
+                loop.measure(Path(name), self.CYCLES)
+
+    def test_chop_phases_midway_fail(self):
+        with tempfile.TemporaryDirectory() as name:
+            write_chopped(Path(name), dict.fromkeys([(1, "_c1"), (1, "_c2"), (2, "_c1"), (2, "_c2")], 25e6),
+                          STRAIGHT, (0.6, 0.6))
+            with self.assertRaisesRegex(MeasureError, "no chop state"):
+                loop.measure(Path(name), self.CYCLES)
 
 
 class LoopGain(unittest.TestCase):
