@@ -179,7 +179,7 @@ knee measured on SNDR instead of noise would lie at 1.8 full scales.
 
 .. image:: int1_layout.png
 
-The drawn first integrator (``make picture``), 206 by 360 um.
+The drawn first integrator (``make picture``), 174 by 462 um.
 
 The decimator's implementation
 ------------------------------

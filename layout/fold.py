@@ -27,10 +27,12 @@ def parameters(words):
 
 
 def fold(text):
-    """The netlist with the fingers of every transistor merged into one device of ng fingers.
+    """The netlist with the fingers of every transistor merged into one device of ng fingers, dummies left out.
 
     Fingers are merged where model, gate, bulk, the pair of diffusion nets, width and length agree. Diffusion
-    areas and perimeters add up on the side where each finger's drain lies. Every other line stays as it is."""
+    areas and perimeters add up on the side where each finger's drain lies. A transistor whose drain, gate and
+    source are one net carries no current and is dropped. A transistor with only drain and source joined is a
+    capacitor, and is kept. Every other line stays as it is."""
     lines, groups, order = [], {}, []
     for line in text.splitlines():
         words = line.split()
@@ -48,6 +50,9 @@ def fold(text):
         for name in ("w", "l", "ad", "as", "pd", "ps"):
             if name not in given:
                 raise FoldError(f"transistor without {name}: {line}")
+            value(given[name])
+        if drain == gate == source:
+            continue
         key = (model, gate, bulk, frozenset((drain, source)), value(given["w"]), value(given["l"]))
         if key not in groups:
             groups[key] = {"name": words[0], "drain": drain, "source": source, "given": given, "fingers": 0,
@@ -91,7 +96,7 @@ def main():
     except FoldError as error:
         print(f"fold failed: {error}", file=sys.stderr)
         sys.exit(1)
-    header = f"* {source.name} with the fingers of each transistor merged, written by layout/fold.py\n"
+    header = f"* {source.name} with the fingers of each transistor merged and its dummies dropped, by layout/fold.py\n"
     Path(sys.argv[2]).write_text(header + folded)
 
 

@@ -128,14 +128,35 @@ crossings`).
 
 ![int1](doc/int1_layout.png)
 
-layout/int1.py draws int1 with the kit's PCells (`make layout`, build/layout/int1.gds). The cell is 206 by
-360 um, 74,360 um2. Cs1 and Ci1 of both sides share a 6 by 6 common-centroid array of 250 fF units inside a ring
-of dummy units, above one column of routing tracks, the spine, on which every p net and its n twin sit in mirror
-positions. ota1 and cmfb1 hang below the spine. The input pair is interdigitated in its own well, and the loads,
-drivers and second-stage PMOS keep the finger width of their references. It holds 81 transistor fingers, which
-`make extracted` folds back into 34 devices for simulation, keeping all 386 wiring capacitors that Magic found.
-DRC (the kit's KLayout deck) finds no error and LVS matches, in signoff/int1.toml. That configuration also plants
-a layout fault, vgp and vgn swapped between sc1 and ota1, which LVS catches.
+layout/int1.py draws int1 with the kit's PCells (`make layout`, build/layout/int1.gds). The cell is 174 by
+462 um, 80,550 um2. A column of metal3 routing tracks, the spine, runs down its middle, and every cell is drawn in
+two halves mirrored about it, the p nets on the left and their n twins in mirror positions on the right. Cs1 and
+Ci1 of both sides share a 6 by 6 common-centroid array of 250 fF units inside a ring of dummy units at the top,
+with the switches of sc1 below it and the row of pins below them. Under the pins follow the two choppers, the
+input pair, the PMOS mirrors, the second-stage tops beside R1, the bottoms, the Miller row with the load
+capacitor, and cmfb1. doc/int1_layout.png names these blocks and the unit of the array that each capacitor takes
+(A and B for Cs1 p and n, C and D for Ci1 p and n, X for a dummy).
+
+The input pair is drawn D A B B A D in its own well on tail, inside a ring of substrate ties, and every mirror
+group ends on a dummy finger whose terminals all sit on its rail (tail for the pair). Rows of substrate ties
+separate the rows of ota1. The bottoms of the loads and drivers are drawn in the loads' 4 um fingers, and the
+second-stage PMOS and the tail in the 20 um finger of the bias diode. The driver tops sit in weak inversion and
+take 80 um fingers against the single 40 um finger of each load top.
+
+Both choppers share one row across the spine. Their clocks chp and chn come down slots of their own between
+ground tracks, and their buses run under a metal3 ground plate, over which every other track rises to metal4. The
+virtual grounds end above the choppers, so no clock runs beside or across them. A bare metal5 plate on outp below
+the load capacitor matches the capacitance that the capacitor's bottom plate gives outn. NoMetFiller and the
+Activ and GatPoly nofill layers keep the kit's fill off the array and the virtual-ground routing. The metal
+nofill layers are not used, since Magic reads them as obstructions and loses the wiring capacitance beneath them.
+
+The layout holds 105 transistor fingers, 16 of them dummies. `make extracted` folds the fingers back into 42
+devices for simulation and drops the dummies, keeping all 414 wiring capacitors (1,905 fF) that Magic found. The
+bench symmetry sums that capacitance on each net of every twin pair (x1, the outputs, a3, a5, z, the virtual
+grounds, d1 and the pair's gates), and the row wiring_asymmetry holds the largest difference to 3 % of the pair's
+mean. The extraction reaches 1.5 %, on the pair's gates. DRC (the kit's KLayout deck) finds no error and LVS
+matches, in signoff/int1.toml. That configuration also plants a layout fault, the pair's gates taken from the
+wrong side of the input chopper, which LVS catches.
 
 ## Commands
 
@@ -181,9 +202,9 @@ sdm_dc and model_match take most of it.
 | folder | contents |
 |---|---|
 | spice/ | one cell a file: ota1, cmfb1, ota2, cmfb2, sc1, sc2, comparator, clkgen, dacdrv, bias, and the parents int1, int2, sdm2 |
-| layout/ | int1.py, the layout of the first integrator; fold.py, which folds the extracted fingers; picture.py |
+| layout/ | int1.py, the layout of the first integrator; fold.py, which folds the extracted fingers and drops the dummies; picture.py |
 | benches/ | ngspice decks, one a bench, the decimator's testbenches, and the configurations of the runs outside CI (crossings, sine, curves) |
-| measure/ | the measurements that the benches' post scripts run, and the command benches: ota1_ac with its loop break, the model benches, the decimator bench and its flow |
+| measure/ | the measurements that the benches' post scripts run, and the command benches: ota1_ac with its loop break, the symmetry of int1's extraction, the model benches, the decimator bench and its flow |
 | model/ | the Python model: the loop with its impairments, the sinc3 decimation and the sine-fit estimator |
 | rtl/ | sinc3_decimator.sv, the decimator in SystemVerilog |
 | flow/ | the decimator's OpenROAD flow configuration, constraints and slack script |
