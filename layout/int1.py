@@ -142,6 +142,9 @@ def overlap(one, other):
     return one[0] <= other[1] + 0.8 and other[0] <= one[1] + 0.8
 
 
+# A block's buses go to the slots of its table, and to the slots of reach, which lie outside the cells. It keeps
+# the plates and the cuts in the ground tracks that int1 draws on the spine, the areas kept free of fill, and the
+# outlines that picture.py names.
 class Block:
     def __init__(self, name, table, bus="metal2", pitch=BUS_PITCH, reach=None):
         self.cell = layout.create_cell(name)
@@ -155,7 +158,7 @@ class Block:
         self.cuts = []
         self.marks = []
         self.quiet = []
-        self.level_list = []
+        self.gap_levels = []
 
     def ends(self, net, local=()):
         return [] if net in local else self.slots.get(net, []) + self.reach.get(net, [])
@@ -227,7 +230,7 @@ class Block:
             if net in ("vgp", "vgn"):
                 self.quiet.append(db.DBox(low - 1.0, level - 1.0, high + 1.0, level + 1.0))
         self.levels = levels
-        self.level_list.append(levels)
+        self.gap_levels.append(levels)
         return max(heights) + 0.6 if direction > 0 else min(heights) - 0.6
 
     # A mirrored row is drawn twice, the copy right of the spine with the twin nets, so the two halves are mirror
@@ -633,7 +636,7 @@ def ota1():
               upper=[("vss",), ("gp",), ("vss",), ("gn",), ("vss",), ("d1p",), ("vss",), ("d1n",), ("vss",),
                      ("x1p", "x1n"), ("vss",), ("vgp", "vgn")],
               stubs=[("gp", "gn"), ("d1p", "d1n")])
-    clocks = block.level_list[-2].values()
+    clocks = block.gap_levels[-2].values()
     block.plates.append((min(clocks) - 0.45, max(clocks) + 0.45))
     block.mark("choppers", db.DBox(-row[0].dbbox().right - 1.3, min(clocks) - 1.0, row[0].dbbox().right + 1.3,
                                    block.top))
