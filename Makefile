@@ -60,7 +60,7 @@ sine: extracted
 # the datasheet's curves from the model, outside CI; make plots draws them into doc/
 .PHONY: curves plots
 curves: extracted
-	signoff sim benches/curves.toml levels model_sndr model_ideal --corner tt --samples 0 --out build/curves
+	signoff sim benches/curves.toml levels model_sndr model_ideal qnoise_levels --corner tt --samples 0 --out build/curves
 
 plots:
 	$(PYTHON) -m pip install --quiet matplotlib

@@ -4,8 +4,10 @@ from pathlib import Path
 
 import numpy as np
 
-from model.modulator import Comparator, Integrator, Noise
+from model.modulator import Chopper, Comparator, Integrator, Noise, Spectrum
 from . import comparator, settle
+from .device_noise import COMMANDS as NOISE_COMMANDS
+from .device_noise import device_powers, ota1_devices
 from .loopbreak import break_cell
 from .ota1_ac import PORTS, environment
 from .ota1_ac import simulate as run_deck
@@ -41,10 +43,15 @@ SWEEP_V = {1: (20e-3, 20e-6), 2: (30e-3, 50e-6)}
 WIDE_STAIRCASE = [(r"^\.param span=0\.5125m$", ".param span=410m")]
 # settling error bands of the step, for the time constant
 BANDS = (0.1, 0.001)
-# the .noise sweep starts where the held extraction is free of leakage doublets (see benches/ota1_ac.sp)
+# The .noise sweep starts where the held extraction is free of leakage doublets (see benches/ota1_ac.sp), and
+# the model extends it below as K/f.
 NOISE_FROM_HZ = 100.0
 NOISE_TO_HZ = 1e9
-BAND_HZ = 10e3
+NOISE_RAW = "noise.raw"
+# three sigma of OTA1's unchopped offset, 1.51 mV in the last recorded mismatch run (30 samples at tt)
+OTA1_OFFSET_V = 3 * 1.51e-3
+# the bound of the chop_leak row, the largest coefficient difference between chop states that sign-off admits
+CHOP_MISMATCH = 1.8e-4
 
 
 def corner():
@@ -114,9 +121,7 @@ foreach node vgp vgn outp outn cmc_gate vg2p vg2n out2p out2n cmc2
 end
 
 * noise at the virtual grounds, which follow the amplifier's input noise inside the loop bandwidth
-noise v(vgp,vgn) vinjp dec 20 {noise_from} {noise_to}
-setplot noise1
-wrdata noise.txt onoise_spectrum
+{noise}
 
 * static curve of each amplifier: its outputs released, their common mode servoed to the held level in place of
 * the switched-capacitor cmfb, which does nothing at DC, and its input swept about zero difference
@@ -167,7 +172,7 @@ wrdata step.txt v(clk) v(outp) v(outn)
 
 def curves_deck(root, header, netlist, folder):
     """benches/ota1_ac.sp with its analyses replaced: each amplifier's output held through a resistor that the
-    sweeps open."""
+    sweeps open. Returns the deck and the broken first integrator."""
     subckt, broken = break_cell(Path(netlist).read_text(errors="replace"))
     if len(broken.ports) != PORTS:
         raise MeasureError(f"the broken first integrator has {len(broken.ports)} ports, not {PORTS}")
@@ -178,11 +183,13 @@ def curves_deck(root, header, netlist, folder):
     replace.append((r"^\.option rshunt=1e12$", ".option rshunt=1e12\n" + SERVOS))
     # the noise analysis writes nothing while a .save list stands
     replace.append((r"^\.save [^\n]*(\n\+[^\n]*)*", ""))
+    noise = NOISE_COMMANDS.format(output="v(vgp,vgn)", source="vinjp", start=NOISE_FROM_HZ, stop=NOISE_TO_HZ,
+                                  raw=NOISE_RAW)
     replace.append((r"^\.control$.*", CURVES_CONTROL.format(
-        noise_from=NOISE_FROM_HZ, noise_to=NOISE_TO_HZ, span1=SWEEP_V[1][0], step1=SWEEP_V[1][1],
-        span2=SWEEP_V[2][0], step2=SWEEP_V[2][1])))
+        noise=noise, span1=SWEEP_V[1][0], step1=SWEEP_V[1][1], span2=SWEEP_V[2][0], step2=SWEEP_V[2][1])))
     text = deck(root / "benches/ota1_ac.sp", header, netlist, replace)
-    return text.replace(f".include {header}", f".include {header}\n.include int1_broken.spice\n.param vicm=0", 1)
+    text = text.replace(f".include {header}", f".include {header}\n.include int1_broken.spice\n.param vicm=0", 1)
+    return text, broken
 
 
 def static_curve(columns, outputs, inputs):
@@ -211,14 +218,13 @@ def static_curve(columns, outputs, inputs):
     return vout, vin - offset
 
 
-def noise_estimate(columns):
-    """In-band and total input noise of OTA1 (V^2) from the .noise spectrum at its virtual grounds."""
-    frequency, density = columns["frequency"], columns["onoise_spectrum"]
+def ota1_spectrum(path, devices):
+    """OTA1's noise at the virtual grounds of the held integrator (V^2/Hz), its own devices only: the switches'
+    noise is the kT/C term."""
+    frequency, powers = device_powers(path, ota1_devices(devices), "xint1")
     if frequency[0] > NOISE_FROM_HZ * 1.01 or frequency[-1] < NOISE_TO_HZ * 0.99:
         raise MeasureError("the noise spectrum does not span its sweep")
-    power = density ** 2
-    band = frequency <= BAND_HZ
-    return float(np.trapezoid(power[band], frequency[band])), float(np.trapezoid(power, frequency))
+    return Spectrum(frequency, np.sum(list(powers.values()), axis=0))
 
 
 def step_response(columns):
@@ -271,12 +277,13 @@ def trip_points(columns):
 
 def blocks(root, folder, header, netlist, kelvin):
     """Model parameters of the corner from its own block runs: the amplifiers' static curves and OTA1's noise,
-    the first integrator's step, and the comparator."""
+    the first integrator's step, and the comparator. OTA1's offset and chop mismatch are the bounds above."""
     folder = Path(folder)
-    simulate(folder / "curves", "curves", curves_deck(root, header, netlist, folder / "curves"))
+    text, broken = curves_deck(root, header, netlist, folder / "curves")
+    simulate(folder / "curves", "curves", text)
     curve1 = static_curve(read(folder / "curves/curve1.txt"), ("outp", "outn"), ("vgp", "vgn"))
     curve2 = static_curve(read(folder / "curves/curve2.txt"), ("out2p", "out2n"), ("vg2p", "vg2n"))
-    in_band, total = noise_estimate(read(folder / "curves/noise.txt"))
+    amplifier = ota1_spectrum(folder / "curves" / NOISE_RAW, broken.devices)
 
     simulate(folder / "step", "step", deck(root / "benches/int1_step.sp", header, netlist,
                                            [(r"^\.save .*", STEP_CONTROL)]))
@@ -288,10 +295,8 @@ def blocks(root, folder, header, netlist, kelvin):
     first = Integrator(RATIO, *curve1, SAMPLING_FARAD[0], step["tau_ns"] * 1e-9, step["slew_v_per_us"] * 1e6)
     second = Integrator(RATIO, *curve2, SAMPLING_FARAD[1])
     quantizer = Comparator(decision["offset_mv"] * 1e-3, decision["hysteresis_mv"] * 1e-3)
-    # OTA1 noise, an estimate: each phase 2 samples the whole spectrum at the virtual grounds onto Ci1, where its
-    # wideband part aliases as white noise and its in-band part (flicker) stays in band
-    ota = (total - in_band) + in_band * 128
-    noise = Noise(Noise.switched(SAMPLING_FARAD[0], kelvin) + ota, Noise.switched(SAMPLING_FARAD[1], kelvin))
+    noise = Noise(Noise.switched(SAMPLING_FARAD[0], kelvin), Noise.switched(SAMPLING_FARAD[1], kelvin), amplifier)
+    chopper = Chopper(OTA1_OFFSET_V, CHOP_MISMATCH)
     figures = {
         "ota1_gain_db": 20 * math.log10(float(np.interp(0.0, curve1[0], first.gain()))),
         "ota2_gain_db": 20 * math.log10(float(np.interp(0.0, curve2[0], second.gain()))),
@@ -303,7 +308,9 @@ def blocks(root, folder, header, netlist, kelvin):
         "slew1_v_per_us": step["slew_v_per_us"],
         "comp_offset_mv": decision["offset_mv"],
         "comp_hysteresis_mv": decision["hysteresis_mv"],
-        "ota1_noise_in_band_uv": math.sqrt(in_band) * 1e6,
-        "ota1_noise_total_uv": math.sqrt(total) * 1e6,
+        "ota1_kf_below_hz": NOISE_FROM_HZ,
+        "ota1_kf_v2": amplifier.flicker,
+        "chop_offset_mv": chopper.offset * 1e3,
+        "chop_mismatch": chopper.mismatch,
     }
-    return (first, second, quantizer, noise), figures
+    return (first, second, quantizer, noise, chopper), figures

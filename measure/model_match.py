@@ -25,7 +25,7 @@ def transistors(root, folder, header, netlist, vin):
 
 def model(parameters, vin):
     """Ones density and state peaks of the model over the same cycles, noise left out as in the transistor run."""
-    first, second, quantizer, _ = parameters
+    first, second, quantizer, *_ = parameters
     bits, state1, state2 = model_bits(np.full((1, CYCLES), vin), first, second, quantizer, states=True)
     judged = slice(CYCLES - modulator.JUDGED_CYCLES, CYCLES)
     return {

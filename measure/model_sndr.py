@@ -15,16 +15,19 @@ FULL_SCALE_POWER = modulator.FULL_SCALE**2 / 2
 SEED = 7
 SPECTRUM = "spectrum.txt"
 SPECTRUM_TO_HZ = 200e3
+HEART_HZ = (20.0, 500.0)
+# K/f has no integral down to DC, so the device figures of the band start at 20 Hz, as the heart band does
+IN_BAND_HZ = (20.0, BAND_HZ)
 
 
 def records(parameters, levels, phases, length=LENGTH, seed=SEED):
     """Bitstreams of the model with the corner's parameters, in volts: one row per start phase, levels after
     each other."""
-    first, second, quantizer, noise = parameters
+    first, second, quantizer, noise, chopper = parameters
     time = np.arange(length) / modulator.SAMPLE_RATE
     stimulus = np.concatenate([amplitude(level) * np.sin(2 * np.pi * TONE_HZ * time + phases[:, None])
                                for level in levels])
-    bits = modulator.simulate(stimulus, first, second, quantizer, noise, seed=seed)
+    bits = modulator.simulate(stimulus, first, second, quantizer, noise, seed=seed, chopper=chopper)
     return np.where(bits == 1, modulator.FULL_SCALE, -modulator.FULL_SCALE)
 
 
@@ -42,6 +45,7 @@ def figures(parameters, phases, length=LENGTH, folder=None):
     peak = sinefit.fit(volts[: len(phases)], modulator.SAMPLE_RATE, TONE_HZ, BAND_HZ)
     small = sinefit.fit(volts[len(phases):], modulator.SAMPLE_RATE, TONE_HZ, BAND_HZ)
     signal = np.mean(peak.signal)
+    heart = np.mean(peak.noise_between(*HEART_HZ))
     result = {
         "sndr_db": 10 * np.log10(signal / np.mean(peak.noise + peak.distortion)),
         "snr_db": 10 * np.log10(signal / np.mean(peak.noise)),
@@ -49,6 +53,7 @@ def figures(parameters, phases, length=LENGTH, folder=None):
         "dr_db": 10 * np.log10(FULL_SCALE_POWER / np.mean(small.noise)),
         "noise_peak_v2": float(np.mean(peak.noise)),
         "noise_small_v2": float(np.mean(small.noise)),
+        "heart_noise_uv": np.sqrt(heart) * 1e6,
     }
     if folder is not None:
         frequency, level = spectrum(volts[0])
@@ -57,9 +62,26 @@ def figures(parameters, phases, length=LENGTH, folder=None):
     return {name: float(value) for name, value in result.items()}
 
 
+def device_noise(noise, length=LENGTH):
+    """Input-referred noise (uV rms) of OTA1, chopped and not, and of the kT/C of Cs1, in the band and in the
+    heart band, from the spectra that the model injects.
+
+    These are estimates, since ngspice has no periodic noise analysis: OTA1's spectrum is that of the held phase
+    2 integrator, and the kT/C term is white.
+    """
+    rate = modulator.SAMPLE_RATE
+    half = rate / 2
+    figures = {"ota1_sampled_uv": np.sqrt(noise.amplifier.power(rate / length / 2, np.inf)) * 1e6}
+    for name, (low, high) in {"inband": IN_BAND_HZ, "heart": HEART_HZ}.items():
+        figures[f"ota1_{name}_uv"] = np.sqrt(noise.amplifier.band(low, high, rate, chopped=True)) * 1e6
+        figures[f"ota1_{name}_unchopped_uv"] = np.sqrt(noise.amplifier.band(low, high, rate)) * 1e6
+        figures[f"ktc_{name}_uv"] = np.sqrt(noise.first * (high - low) / half) * 1e6
+    return {name: float(value) for name, value in figures.items()}
+
+
 def measure(root, where):
     parameters, result = blocks(root, where["folder"], where["header"], where["netlist"], where["kelvin"])
-    result["input_noise_v2"] = parameters[3].first / modulator.OVERSAMPLING
+    result.update(device_noise(parameters[3]))
     result.update(figures(parameters, read_phases(root / PHASES), folder=where["folder"]))
     return result
 

@@ -160,7 +160,7 @@ def measure(root, where, cycles):
     bits, inputs = circuit(columns, cycles)
 
     # the transistor run holds no noise, so neither does the model
-    first, second, quantizer, _ = parameters
+    first, second, quantizer, *_ = parameters
     model = model_bits(inputs[None, :], first, second, quantizer)[0]
 
     result = figures(bits, inputs, model, cycles)

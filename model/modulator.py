@@ -98,11 +98,113 @@ class Comparator:
         return np.where(value > self.offset - 0.5 * self.hysteresis * previous, 1.0, -1.0)
 
 
+def growth(x):
+    """(e^x - 1) / x, which is 1 at x = 0."""
+    x = np.asarray(x, dtype=float)
+    small = np.abs(x) < 1e-9
+    safe = np.where(small, 1.0, x)
+    return np.where(small, 1 + x / 2, np.expm1(safe) / safe)
+
+
+@dataclass
+class Spectrum:
+    """One-sided density S(f) of a noise voltage (V^2/Hz) from frequency[0] to frequency[-1].
+
+    Between the points S follows a power law, a straight line in log-log, so its integral is exact. Below the
+    first point it is K/f, with K fitted over the lowest decade, and above the last point it is zero.
+    """
+    frequency: np.ndarray
+    density: np.ndarray
+
+    def __post_init__(self):
+        self.frequency = np.asarray(self.frequency, dtype=float)
+        self.density = np.asarray(self.density, dtype=float)
+        if self.frequency.ndim != 1 or self.frequency.shape != self.density.shape:
+            raise ValueError("the spectrum needs matching frequency and density arrays")
+        if not (np.all(np.isfinite(self.frequency)) and np.all(np.isfinite(self.density))):
+            raise ValueError("the spectrum holds a value that is not finite")
+        if self.frequency[0] <= 0 or np.any(np.diff(self.frequency) <= 0):
+            raise ValueError("the spectrum's frequencies must be positive and rise")
+        if np.any(self.density <= 0):
+            raise ValueError("the spectrum holds a density that is not positive")
+        decade = self.frequency <= 10 * self.frequency[0] * (1 + 1e-9)
+        if np.count_nonzero(decade) < 3 or self.frequency[-1] < 10 * self.frequency[0]:
+            raise ValueError("the spectrum needs three points or more in its lowest decade")
+
+        # log S = log K - log f over the lowest decade
+        self.flicker = float(np.exp(np.mean(np.log(self.density[decade] * self.frequency[decade]))))
+
+        self.slope = np.diff(np.log(self.density)) / np.diff(np.log(self.frequency))
+        segments = self.segment(np.arange(len(self.slope)), self.frequency[1:])
+        self.cumulative = np.concatenate([[0.0], np.cumsum(segments)])
+
+    def segment(self, index, upper):
+        """Integral of S from the point index to upper, along the power law that starts there."""
+        start, density = self.frequency[index], self.density[index]
+        ratio = np.log(upper / start)
+        return density * start * ratio * growth((self.slope[index] + 1) * ratio)
+
+    def integral(self, frequency):
+        """Integral of S from frequency[0] to each frequency given, negative below frequency[0]."""
+        frequency = np.asarray(frequency, dtype=float)
+        if np.any(frequency <= 0):
+            raise ValueError("K/f has no integral down to zero frequency")
+        inside = np.clip(frequency, self.frequency[0], self.frequency[-1])
+        index = np.clip(np.searchsorted(self.frequency, inside, side="right") - 1, 0, len(self.slope) - 1)
+        below = self.flicker * np.log(np.minimum(frequency, self.frequency[0]) / self.frequency[0])
+        return self.cumulative[index] + self.segment(index, inside) + below
+
+    def power(self, low, high):
+        return float(self.integral(high) - self.integral(low))
+
+    def folded(self, rate):
+        """Density (V^2/Hz) that the power above rate/2 adds as white noise below rate/2 once sampled at rate."""
+        return (self.cumulative[-1] - float(self.integral(rate / 2))) / (rate / 2)
+
+    def band(self, low, high, rate, chopped=False):
+        """Power of the sampled noise between low and high, with or without the chop sign (+1, -1, ...).
+
+        The sign moves the sampled spectrum by rate/2, so the band then takes S from its mirror below rate/2.
+        """
+        if not 0 < low < high < rate / 2:
+            raise ValueError(f"the band {low} to {high} Hz does not lie between 0 and {rate / 2} Hz")
+        if chopped:
+            low, high = rate / 2 - high, rate / 2 - low
+        return self.power(low, high) + self.folded(rate) * (high - low)
+
+    def sequence(self, runs, length, rate, generator):
+        """Samples at rate, one row per run, whose variance is the integral of S from half a bin up.
+
+        Below rate/2 each bin k of width df = rate/length keeps the power P[k] of S between its edges, so the
+        flicker keeps its shape, and bin 0 carries none. The power above rate/2 folds in as white noise.
+
+            v[n] = irfft(X)[n] + w[n],   E|X[k]|^2 = length^2 P[k] / 2,   var(w) = folded(rate) rate/2
+        """
+        if length % 2:
+            raise ValueError("the sequence needs an even length")
+        step = rate / length
+        edges = np.append((np.arange(1, length // 2 + 1) - 0.5) * step, rate / 2)
+        bins = np.diff(self.integral(edges))
+
+        # irfft counts each inner bin twice, with its conjugate, and the real bin at rate/2 once
+        amplitude = length * np.sqrt(bins) / 2
+        amplitude[-1] *= 2
+        white = np.sqrt(self.folded(rate) * rate / 2)
+        samples = np.empty((runs, length))
+        spectrum = np.zeros(length // 2 + 1, dtype=complex)
+        for row in samples:
+            spectrum[1:] = amplitude * (generator.normal(size=length // 2) + 1j * generator.normal(size=length // 2))
+            row[:] = np.fft.irfft(spectrum, length) + generator.normal(0.0, white, length)
+        return samples
+
+
 @dataclass
 class Noise:
-    """Input-referred noise variance of each integrator per sample (V^2, differential)."""
+    """Input-referred noise of each integrator: white variances per sample (V^2, differential), and OTA1's own
+    spectrum at the virtual grounds, which the end of phase 2 samples onto Ci1 with a weight of one."""
     first: float = 0.0
     second: float = 0.0
+    amplifier: Spectrum | None = None
 
     @staticmethod
     def switched(capacitance, kelvin):
@@ -110,16 +212,41 @@ class Noise:
         return 4 * BOLTZMANN * kelvin / capacitance
 
 
-def simulate(inputs, first, second, comparator, noise=None, seed=1, states=False):
-    """Bitstream of the modulator with real integrators, comparator and noise (one row per run).
+@dataclass
+class Chopper:
+    """OTA1 chopped at fs/2 (on) or held in its straight state (off).
 
-    y[n] = decide(V2[n]), V1[n+1] = I1(V1[n], x[n] + n1[n] - y[n] Vref), V2[n+1] = I2(V2[n], V1[n] + n2[n] - y[n] Vref).
+    On, the chop sign s[n] = +1, -1, +1, ... multiplies OTA1's noise and offset at the first integrator's input,
+    and the first integrator's coefficient is a (1 + s[n] d/2). Off, the offset is a DC input and d is zero.
+    """
+    offset: float = 0.0
+    mismatch: float = 0.0
+    on: bool = True
+
+    def sign(self, n):
+        return 1.0 - 2.0 * (n % 2) if self.on else 1.0
+
+    def gain(self, n):
+        return 1.0 + self.sign(n) * self.mismatch / 2 if self.on else 1.0
+
+
+def simulate(inputs, first, second, comparator, noise=None, seed=1, states=False, chopper=None):
+    """Bitstream of the modulator with real integrators, comparator, noise and chopper (one row per run).
+
+    y[n] = decide(V2[n])
+    V1[n+1] = I1(V1[n], g[n] (x[n] + n1[n] + s[n] (a1[n] + Vos) - y[n] Vref))
+    V2[n+1] = I2(V2[n], V1[n] + n2[n] - y[n] Vref)
+    with OTA1's noise a1, its offset Vos, the chop sign s and the chop gain g of the chopper.
     Returns the bits (1 for y = +1), and with states the integrator outputs ahead of each decision.
     """
     inputs = np.atleast_2d(np.asarray(inputs, dtype=float))
     runs, length = inputs.shape
+    chopper = chopper or Chopper(on=False)
     generator = np.random.default_rng(seed)
-    first_noise = second_noise = np.zeros(runs)
+    amplifier = None
+    if noise is not None and noise.amplifier is not None:
+        amplifier = noise.amplifier.sequence(runs, length, SAMPLE_RATE, generator)
+    first_noise = second_noise = amplifier_noise = np.zeros(runs)
     v1 = np.zeros(runs)
     v2 = np.zeros(runs)
     decision = -np.ones(runs)
@@ -136,9 +263,12 @@ def simulate(inputs, first, second, comparator, noise=None, seed=1, states=False
         if noise is not None:
             first_noise = generator.normal(0.0, np.sqrt(noise.first), runs)
             second_noise = generator.normal(0.0, np.sqrt(noise.second), runs)
+        if amplifier is not None:
+            amplifier_noise = amplifier[:, n]
         reference = decision * FULL_SCALE
-        v1, v2 = (first.update(v1, inputs[:, n] + first_noise - reference),
-                  second.update(v2, v1 + second_noise - reference))
+        amplifier_input = chopper.sign(n) * (amplifier_noise + chopper.offset)
+        charge = chopper.gain(n) * (inputs[:, n] + first_noise + amplifier_input - reference)
+        v1, v2 = first.update(v1, charge), second.update(v2, v1 + second_noise - reference)
     if states:
         return bits, record1, record2
     return bits

@@ -7,6 +7,7 @@ HARMONICS = 9
 # and 0.06 dB low in 1024 bins, so shorter records are refused.
 LEAST_BAND_BINS = 64
 LEAST_PERIODS = 2
+LEAST_PART_BINS = 4
 # half width of the Hann main lobe, in bins
 LOBE = 2
 
@@ -22,6 +23,8 @@ class Fit:
     harmonic_in_band: np.ndarray
     noise: np.ndarray
     line: np.ndarray
+    residual: np.ndarray
+    bin_hz: float
 
     @property
     def signal(self):
@@ -36,6 +39,21 @@ class Fit:
         """Largest in-band spur: the largest in-band harmonic or the largest residual line."""
         largest = np.max(self.harmonics[:, self.harmonic_in_band], axis=1, initial=0.0)
         return np.maximum(largest, self.line)
+
+    def noise_between(self, low_hz, high_hz):
+        """Residual power of each row in the bins whose centres lie from low_hz to high_hz, which must stay clear
+        of the DC fit's main lobe and inside the band."""
+        if not np.isfinite(low_hz) or not np.isfinite(high_hz) or low_hz >= high_hz:
+            raise ValueError(f"{low_hz} to {high_hz} Hz is no band")
+        first = int(np.ceil(low_hz / self.bin_hz))
+        last = int(np.floor(high_hz / self.bin_hz))
+        if first < LOBE:
+            raise ValueError(f"{low_hz} Hz lies in the main lobe of DC, below {LOBE * self.bin_hz:g} Hz")
+        if last >= self.residual.shape[1]:
+            raise ValueError(f"{high_hz} Hz lies above the band of the fit")
+        if last - first + 1 < LEAST_PART_BINS:
+            raise ValueError(f"{low_hz} to {high_hz} Hz holds fewer than {LEAST_PART_BINS} bins")
+        return np.sum(self.residual[:, first : last + 1], axis=1)
 
     @property
     def sndr_db(self):
@@ -123,4 +141,6 @@ def fit(records, sample_rate, tone_hz, band_hz):
         harmonic_in_band=orders * tone_hz < band_hz,
         noise=np.sum(spectrum, axis=1),
         line=np.max(lines, axis=1),
+        residual=spectrum,
+        bin_hz=sample_rate / length,
     )

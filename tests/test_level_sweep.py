@@ -8,7 +8,7 @@ import numpy as np
 
 from measure import level_sweep
 from measure.waveform import MeasureError
-from model.modulator import Comparator, Integrator, Noise
+from model.modulator import Chopper, Comparator, Integrator, Noise
 
 ROOT = Path(__file__).resolve().parent.parent
 PHASES = np.array([0.3, 2.1])
@@ -30,7 +30,7 @@ def linear_model(noise_v2):
     output = np.linspace(-2.0, 2.0, 5)
     first = Integrator(0.5, output, output * 1e-6, 1.5e-12)
     second = Integrator(0.5, output, output * 1e-6, 0.25e-12)
-    return first, second, Comparator(), Noise(noise_v2, 0.0)
+    return first, second, Comparator(), Noise(noise_v2, 0.0), Chopper(on=False)
 
 
 class Peak(unittest.TestCase):

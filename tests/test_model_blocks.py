@@ -4,8 +4,16 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.model_blocks import deck, expand, noise_estimate, static_curve, step_response, trip
+import synthetic
+from measure.loopbreak import Device
+from measure.model_blocks import deck, expand, ota1_spectrum, static_curve, step_response, trip
 from measure.waveform import MeasureError
+
+DEVICES = [
+    Device("x1", ["d1", "gp", "tail", "tail"], "sg13_lv_pmos"),
+    Device("x2", ["a3", "cms", "vss", "vss"], "sg13_lv_nmos"),
+    Device("x3", ["top", "phi2e", "vgp", "vss"], "sg13_lv_nmos"),
+]
 
 
 def sweep(gain, offset=1e-3, rail=1.1, swap=False, centre=None):
@@ -41,16 +49,37 @@ class StaticCurveTest(unittest.TestCase):
 
 
 class NoiseTest(unittest.TestCase):
-    def test_flat_density(self):
-        frequency = np.logspace(2, 9, 141)
-        in_band, total = noise_estimate({"frequency": frequency, "onoise_spectrum": np.full(141, 10e-9)})
-        self.assertAlmostEqual(in_band / (1e-16 * (1e4 - 1e2)), 1.0, delta=0.01)
-        self.assertAlmostEqual(total / (1e-16 * (1e9 - 1e2)), 1.0, delta=0.01)
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = Path(self.folder.name) / "noise.raw"
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write(self, frequency):
+        # the pair's flicker and a load's white noise count; the phase 2 switch and the bias do not
+        shares = {"n.xint1.x1.nsg13_lv_pmos": 1e-10 / frequency, "n.xint1.x2.nsg13_lv_nmos": np.full(len(frequency), 1e-16),
+                  "n.xint1.x3.nsg13_lv_nmos": np.full(len(frequency), 1e-15),
+                  "n.xbias.x1.nsg13_lv_nmos": np.full(len(frequency), 1e-15)}
+        names = ["frequency", *[f"onoise_{name}" for name in shares], "onoise_spectrum"]
+        columns = [frequency, *[np.sqrt(power) for power in shares.values()], np.sqrt(sum(shares.values()))]
+        synthetic.write_raw(self.path, names, np.column_stack(columns))
+
+    def test_ota1_devices_only(self):
+        self.write(np.logspace(2, 9, 141))
+        spectrum = ota1_spectrum(self.path, DEVICES)
+        self.assertAlmostEqual(spectrum.flicker / 1e-10, 1.0, delta=1e-3)
+        self.assertAlmostEqual(spectrum.power(1e3, 1e4) / (1e-10 * np.log(10) + 1e-16 * 9e3), 1.0, delta=1e-3)
+        self.assertAlmostEqual(spectrum.power(1e8, 1e9) / (1e-10 * np.log(10) + 1e-16 * 9e8), 1.0, delta=1e-3)
 
     def test_short_sweep_fails(self):
-        frequency = np.logspace(2, 6, 81)
+        self.write(np.logspace(2, 6, 81))
         with self.assertRaises(MeasureError):
-            noise_estimate({"frequency": frequency, "onoise_spectrum": np.full(81, 10e-9)})
+            ota1_spectrum(self.path, DEVICES)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(MeasureError):
+            ota1_spectrum(self.path, DEVICES)
 
 
 def step_record(tau, initial=-0.2, final=0.2):

@@ -49,6 +49,33 @@ class NoiseInBand(unittest.TestCase):
         self.assertLess(abs(decibels(fit(distorted).noise[0] / fit(record).noise[0])), 0.01)
 
 
+class PartOfTheBand(unittest.TestCase):
+    def record(self, deviation, seed=12):
+        noise = np.random.default_rng(seed).normal(0, deviation, (2 * ROWS, LONG))
+        return fit(sine(0.28, TONE, 0.9, LONG) + noise)
+
+    def test_white_noise_from_20_to_500_hz(self):
+        # one-sided density 2 sigma^2 / fs over the 49 bins whose centres lie from 20 to 500 Hz
+        deviation = 1e-4
+        width = 49 * RATE / LONG
+        expected = deviation**2 * 2 / RATE * width
+        found = self.record(deviation).noise_between(20.0, 500.0)
+        self.assertAlmostEqual(found.mean() / expected, 1, delta=0.1)
+        doubled = self.record(deviation * np.sqrt(2), seed=13).noise_between(20.0, 500.0)
+        self.assertAlmostEqual(doubled.mean() / found.mean(), 2, delta=0.2)
+
+    def test_the_tone_stays_out(self):
+        found = fit(sine(0.28, TONE, 0.9, LONG) + 0.01)
+        self.assertLess(found.noise_between(20.0, 500.0)[0], 1e-20)
+
+    def test_band_that_cannot_be_read_fails(self):
+        found = self.record(1e-4)
+        for low, high in [(500.0, 20.0), (20.0, 20.0), (5.0, 500.0), (20.0, 2 * BAND), (20.0, 40.0),
+                          (np.nan, 500.0), (20.0, np.inf)]:
+            with self.subTest(low=low, high=high), self.assertRaises(ValueError):
+                found.noise_between(low, high)
+
+
 class Tone(unittest.TestCase):
     def test_amplitude_phase_and_offset(self):
         found = fit(sine(0.1, TONE, 0.7) + 0.02)
