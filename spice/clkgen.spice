@@ -38,12 +38,11 @@ XMP10 phi2b phi2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 * returns to the straight state (chp high) once chop is low. The master takes chop in phase 2 and closes as phase
 * 1 starts, and the slave opens only once the timer below has run, so a change on the pin never flips the chopper
 * during a charge transfer.
-XDI1 vdd vss chop chopb clkgen_inv wn=0.3u wp=0.6u
-XDN vdd vss chopb state next clkgen_nor2 wn=0.3u wp=1.2u
+XDN vdd vss chop straight nextb clkgen_nand2
 
 * master, open while phi2 is high
-XTM1n next phi2 master vss sg13_lv_nmos w=0.3u l=0.13u
-XTM1p next phi2b master vdd sg13_lv_pmos w=0.6u l=0.13u
+XTM1n nextb phi2 master vss sg13_lv_nmos w=0.3u l=0.13u
+XTM1p nextb phi2b master vdd sg13_lv_pmos w=0.6u l=0.13u
 XMI1 vdd vss master masterb clkgen_inv wn=0.3u wp=0.6u
 XMI2 vdd vss masterb masterf clkgen_inv wn=0.15u wp=0.3u $ weak keeper
 XTM2n masterf phi2b master vss sg13_lv_nmos w=0.15u l=0.13u
@@ -51,8 +50,8 @@ XTM2p masterf phi2 master vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * timer, precharged outside phase 1 and run down by a copy of ibias in phase 1
 * The delay is C (vdd - Vth) / I. The slow corners have the larger capacitor and the lower supply, the fast ones
-* the smaller capacitor and the higher supply, so the delay stays near 13 ns at all four corners, where an rc spreads
-* from 0.8 to 1.2 of its value.
+* the smaller capacitor and the higher supply, so the delay stays near 12 ns at all four corners, where an rc
+* spreads from 0.8 to 1.2 of its value.
 XTP timer phi1 vdd vdd sg13_lv_pmos w=1u l=0.13u $ precharge, done within the 190 ns of phase 2
 XTC timer vss cap_cmim w=4.28u l=4.28u $ 27.5 fF, about 42 fF with the drains and gate on timer
 XTMT timer ibias tail vss sg13_lv_nmos w=10u l=1u $ one finger of the ibias diode, as in bias
@@ -61,17 +60,15 @@ XTN foot phi1 vss vss sg13_lv_nmos w=1u l=0.13u $ below the mirror, so timer sha
 XTI1 vdd vss timer strobe clkgen_inv wn=0.3u wp=0.6u $ threshold near mid-rail
 XTI2 vdd vss strobe strobeb clkgen_inv wn=0.3u wp=0.6u
 
-* slave, open once the timer has run
-* The keeper pulls held up harder than it pulls it down, so a supply ramp leaves the divider in the straight
+* slave, open once the timer has run; straight holds the inverse of the chopped state
+* The keeper pulls straight up harder than it pulls it down, so a supply ramp leaves the divider in the straight
 * state and never at its midpoint.
-XTS1n masterb strobe held vss sg13_lv_nmos w=0.3u l=0.13u
-XTS1p masterb strobeb held vdd sg13_lv_pmos w=0.6u l=0.13u
-XSI1 vdd vss held state clkgen_inv wn=0.3u wp=0.6u
-XSI2 vdd vss state heldf clkgen_inv wn=0.15u wp=0.6u $ keeper, strong pull-up
-XTS2n heldf strobeb held vss sg13_lv_nmos w=0.15u l=0.13u
-XTS2p heldf strobe held vdd sg13_lv_pmos w=0.3u l=0.13u
-XDI4 vdd vss state straight clkgen_inv wn=0.3u wp=0.6u
-XDI5 vdd vss straight crossed clkgen_inv wn=0.3u wp=0.6u
+XTS1n master strobe straight vss sg13_lv_nmos w=0.3u l=0.13u
+XTS1p master strobeb straight vdd sg13_lv_pmos w=0.6u l=0.13u
+XSI1 vdd vss straight crossed clkgen_inv wn=0.3u wp=0.6u
+XSI2 vdd vss crossed straightf clkgen_inv wn=0.15u wp=0.6u $ keeper, strong pull-up
+XTS2n straightf strobeb straight vss sg13_lv_nmos w=0.15u l=0.13u
+XTS2p straightf strobe straight vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * non-overlapping chop phases
 * Each phase may rise only once the other's gate drive has turned and a further rc delay has passed.
@@ -100,10 +97,10 @@ XCW12 phi2 vss cparasitic c=5f
 XCW13 phi2b vss cparasitic c=2f
 XCW14 phi2e vss cparasitic c=5f
 XCW15 master vss cparasitic c=1f
-XCW16 held vss cparasitic c=1f
-XCW17 state vss cparasitic c=1f
+XCW16 straight vss cparasitic c=1f
+XCW17 crossed vss cparasitic c=1f
 XCW18 timer vss cparasitic c=2f
-XCW19 next vss cparasitic c=1f
+XCW19 nextb vss cparasitic c=1f
 XCW20 chp vss cparasitic c=10f
 XCW21 chn vss cparasitic c=10f
 .ends clkgen
