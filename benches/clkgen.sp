@@ -28,7 +28,7 @@ vclk clks 0 pulse(0 {vdd} 5n 0.5n 0.5n {period/2-0.5n} {period})
 rclk clks clk 50
 rchop vload chop 1k
 
-Xclock vdd 0 clk chop ibias phi1 phi1b phi1e phi2 phi2b phi2e chp chn clkgen
+Xclock vdd 0 clk chop ibc phi1 phi1b phi1e phi2 phi2b phi2e chp chn clkgen
 Xdrive vdd 0 phi2 q qb rpp rnp rpn rnn dacdrv
 
 * comparator input changes sign in every phase 2, so q alternates and every dac gate switches
@@ -46,7 +46,7 @@ rin1n vcm in1n 1k
 * bias of the amplifier and of the chop timer, from the bias cell
 iibias 0 ibias 10u
 ribias ibias 0 10meg
-Xbias vload 0 ibias ibn1 ibn2 vcmi_bias bias
+Xbias vload 0 ibias ibn1 ibn2 ibc vcmi_bias bias
 Xint1 vload 0 in1p in1n refp refn vcm vcmi out1p out1n phi1 phi1b phi1e phi2 phi2e rpp rnp rpn rnn ibn1 chp chn int1
 rvg2p vcmi vg2p 1k
 rvg2n vcmi vg2n 1k

@@ -35,8 +35,8 @@ rchop vdd chop 1k
 * bias reference of the clock generator's chop timer
 iibias 0 ibias 10u
 ribias ibias 0 10meg
-Xbias vdd 0 ibias ibn1 ibn2 vcmi_bias bias
-Xclock vdd 0 clk chop ibias phi1 phi1b phi1e phi2 phi2b phi2e chp chn clkgen
+Xbias vdd 0 ibias ibn1 ibn2 ibc vcmi_bias bias
+Xclock vdd 0 clk chop ibc phi1 phi1b phi1e phi2 phi2b phi2e chp chn clkgen
 
 * Start the operating point from phase 2, where the clock stands at time zero. Without this hint the operating
 * point fails at ss_cold (gmin and source stepping both give up).

@@ -30,8 +30,8 @@ rclk clk_source clk 50
 vchop chop_source 0 pwl(0 0 {straight*period} 0 {straight*period+1n} {vdd})
 rchop chop_source chop 1k
 
-Xbias vdd 0 ibias ibn1 ibn2 vcmi bias
-Xclock vdd 0 clk chop ibias phi1 phi1b phi1e phi2 phi2b phi2e chp chn clkgen
+Xbias vdd 0 ibias ibn1 ibn2 ibc vcmi bias
+Xclock vdd 0 clk chop ibc phi1 phi1b phi1e phi2 phi2b phi2e chp chn clkgen
 
 * first integrator at zero input, its dac alternating every cycle
 vinp inp_source 0 {vdd/2}

@@ -43,8 +43,8 @@ vinn inn_source 0 dc {vdd/2+vicm} pwl(0 0 {ramp} {vdd/2+vicm})
 rinp inp_source inp 1k
 rinn inn_source inn 1k
 
-Xbias vdd 0 ibias ibn1 ibn2 vcmi bias
-Xclock vdd 0 clk chop ibias phi1 phi1b phi1e phi2 phi2b phi2e chp chn clkgen
+Xbias vdd 0 ibias ibn1 ibn2 ibc vcmi bias
+Xclock vdd 0 clk chop ibc phi1 phi1b phi1e phi2 phi2b phi2e chp chn clkgen
 Xdac vdd 0 phi2 q qb rpp rnp rpn rnn dacdrv
 
 * first integrator, broken at the amplifier outputs and at cmc

@@ -53,6 +53,16 @@ def mean_power(time, volts, amperes, start, end):
     return np.trapezoid(volts[inside] * amperes[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
 
+def chop_missed(time, clock, chopper, edges):
+    """Cycles in the judged window in which the chop phase did not change once, as the divider must while chop is
+    high."""
+    supply = clock.max()
+    changes = np.sort(np.concatenate([crossings(time, chopper, supply / 2, rising=True),
+                                      crossings(time, chopper, supply / 2, rising=False)]))
+    counts = np.histogram(changes, bins=edges)[0]
+    return int(np.count_nonzero(counts != 1))
+
+
 def figures(columns):
     time = time_column(columns)
     edges = clock_cycles(time, columns["v(clk)"], JUDGED_CYCLES)
@@ -71,10 +81,11 @@ def figures(columns):
         "swing1_state_v": state_peak(time, columns["v(clk)"], first, edges[0], edges[-1]),
         "swing2_state_v": state_peak(time, columns["v(clk)"], second, edges[0], edges[-1]),
         "power_mw": float(power) * 1e3,
+        "chop_missed": float(chop_missed(time, columns["v(clk)"], columns["v(xdut.chp)"], edges)),
     }
 
 
-NAMES = ["time", "v(clk)", "v(bs)", "v(inp_source)", "v(inn_source)", "v(xdut.out1p)", "v(xdut.out1n)", "v(xdut.out2p)", "v(xdut.out2n)",
+NAMES = ["time", "v(clk)", "v(bs)", "v(xdut.chp)", "v(inp_source)", "v(inn_source)", "v(xdut.out1p)", "v(xdut.out1n)", "v(xdut.out2p)", "v(xdut.out2n)",
          *(f"v({name})" for name in SUPPLIES), *(f"i(vmeter_{name})" for name in SUPPLIES)]
 
 

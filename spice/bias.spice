@@ -1,4 +1,4 @@
-.subckt bias vdd vss ibias ibn1 ibn2 vcmi
+.subckt bias vdd vss ibias ibn1 ibn2 ibn3 vcmi
 
 * nmos mirrors of ibias
 * Each side is a self-cascode: the wide top device sits in weak inversion and holds the bottom device's drain
@@ -9,6 +9,8 @@ XMT1 ibn1 ibias c1 vss sg13_lv_nmos w=40u l=1u ng=4
 XMB1 c1 ibias vss vss sg13_lv_nmos w=8u l=2u ng=4 $ 10 uA for ota1
 XMT2 ibn2 ibias c2 vss sg13_lv_nmos w=10u l=1u $ one finger of four
 XMB2 c2 ibias vss vss sg13_lv_nmos w=2u l=2u $ one finger of four, 2.5 uA for ota2
+XMT3 ibn3 ibias c3 vss sg13_lv_nmos w=10u l=1u
+XMB3 c3 ibias vss vss sg13_lv_nmos w=2u l=2u $ 2.5 uA for the chop timer of clkgen, whose kicks stay on its own diode
 
 * vcmi, a quarter of vdd
 XR1 vdd r1 vss rppd w=0.5u l=115u $ 60 kOhm each, 5 uA through the string
@@ -24,5 +26,6 @@ XC4 vcmi vss cap_cmim w=12.86u l=12.86u
 XCW1 c0 vss cparasitic c=1f
 XCW2 c1 vss cparasitic c=1f
 XCW3 c2 vss cparasitic c=1f
+XCW5 c3 vss cparasitic c=1f
 XCW4 vcmi vss cparasitic c=10f $ runs to both integrators
 .ends bias

@@ -1,4 +1,4 @@
-.subckt clkgen vdd vss clk chop ibias phi1 phi1b phi1e phi2 phi2b phi2e chp chn
+.subckt clkgen vdd vss clk chop ibc phi1 phi1b phi1e phi2 phi2b phi2e chp chn
 
 * phase 1 starts on clk high once phase 2 has been off for the non-overlap time
 XR1 phi2b done2 vss rppd w=0.5u l=60u $ 31 kOhm, high enough to leave the phi2b edge sharp
@@ -41,34 +41,39 @@ XMP10 phi2b phi2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XDN vdd vss chop straight nextb clkgen_nand2
 
 * master, open while phi2 is high
-XTM1n nextb phi2 master vss sg13_lv_nmos w=0.3u l=0.13u
-XTM1p nextb phi2b master vdd sg13_lv_pmos w=0.6u l=0.13u
-XMI1 vdd vss master masterb clkgen_inv wn=0.3u wp=0.6u
-XMI2 vdd vss masterb masterf clkgen_inv wn=0.15u wp=0.3u $ weak keeper
-XTM2n masterf phi2b master vss sg13_lv_nmos w=0.15u l=0.13u
-XTM2p masterf phi2 master vdd sg13_lv_pmos w=0.3u l=0.13u
+* Both latches are clocked inverters, so no pass gate joins two stored nodes and neither can be written back.
+XMW vdd vss nextb next phi2 phi2b clkgen_cinv wn=0.3u wp=0.6u
+XMI vdd vss next nextf clkgen_inv wn=0.3u wp=0.6u
+XMK vdd vss nextf next phi2b phi2 clkgen_cinv wn=0.3u wp=0.6u $ keeper, off while the master is written
+XMC1 next vss cap_cmim w=2.6u l=2.6u $ 10 fF on each stored node, as on the slave's
+XMC2 nextf vss cap_cmim w=2.6u l=2.6u
 
-* timer, precharged outside phase 1 and run down by a copy of ibias in phase 1
-* The delay is C (vdd - Vth) / I. The slow corners have the larger capacitor and the lower supply, the fast ones
-* the smaller capacitor and the higher supply, so the delay stays near 12 ns at all four corners, where an rc
-* spreads from 0.8 to 1.2 of its value.
-XTP timer phi1 vdd vdd sg13_lv_pmos w=1u l=0.13u $ precharge, done within the 190 ns of phase 2
-XTC timer vss cap_cmim w=4.28u l=4.28u $ 27.5 fF, about 42 fF with the drains and gate on timer
-XTMT timer ibias tail vss sg13_lv_nmos w=10u l=1u $ one finger of the ibias diode, as in bias
-XTMB tail ibias foot vss sg13_lv_nmos w=2u l=2u $ 2.5 uA
-XTN foot phi1 vss vss sg13_lv_nmos w=1u l=0.13u $ below the mirror, so timer shares no charge with its drain
-XTI1 vdd vss timer strobe clkgen_inv wn=0.3u wp=0.6u $ threshold near mid-rail
-XTI2 vdd vss strobe strobeb clkgen_inv wn=0.3u wp=0.6u
+* timer, cleared outside phase 1 and charged by a copy of ibc in phase 1
+* The delay is C Vth / I. The slow corners have the larger capacitor and the lower supply, the fast ones the
+* smaller capacitor and the higher supply, so the delay stays near 12 ns at all four corners, where an rc spreads
+* from 0.8 to 1.2 of its value. The mirror has its own diode, since its gate kicks as the source turns on and
+* off, and on the ibias line they had moved the amplifier's references by several mV.
+XTD ibc ibc vdd vdd sg13_lv_pmos w=4u l=1u $ takes the 2.5 uA that bias sinks from ibc
+XTS top phi1b vdd vdd sg13_lv_pmos w=1u l=0.13u $ above the source, so timer shares no charge with its drain
+XTM timer ibc top vdd sg13_lv_pmos w=4u l=1u
+XTR timer phi1b vss vss sg13_lv_nmos w=1u l=0.13u $ clears timer within the 190 ns of phase 2
+XTC timer vss cap_cmim w=4.47u l=4.47u $ 30 fF, about 45 fF with the drains and gate on timer
+XTI1 vdd vss timer strobeb clkgen_inv wn=0.3u wp=0.6u $ threshold near mid-rail
+XTI2 vdd vss strobeb strobe clkgen_inv wn=0.3u wp=0.6u
 
-* slave, open once the timer has run; straight holds the inverse of the chopped state
+* slave, open once the timer has run
 * The keeper pulls straight up harder than it pulls it down, so a supply ramp leaves the divider in the straight
 * state and never at its midpoint.
-XTS1n master strobe straight vss sg13_lv_nmos w=0.3u l=0.13u
-XTS1p master strobeb straight vdd sg13_lv_pmos w=0.6u l=0.13u
-XSI1 vdd vss straight crossed clkgen_inv wn=0.3u wp=0.6u
-XSI2 vdd vss crossed straightf clkgen_inv wn=0.15u wp=0.6u $ keeper, strong pull-up
-XTS2n straightf strobeb straight vss sg13_lv_nmos w=0.15u l=0.13u
-XTS2p straightf strobe straight vdd sg13_lv_pmos w=0.3u l=0.13u
+XSW vdd vss next straight strobe strobeb clkgen_cinv wn=0.3u wp=0.6u
+XSI vdd vss straight crossed clkgen_inv wn=0.3u wp=0.6u
+XSK vdd vss crossed straight strobeb strobe clkgen_cinv wn=0.15u wp=0.6u $ keeper, strong pull-up
+
+* stored nodes held by capacitors
+* With only their gates and wiring on them, the simulator flipped a held latch now and then in a step of a few
+* hundred ps as the timer crossed its threshold, so the chopper missed a cycle. 10 fF on each node, which costs
+* the clocked inverters about 0.2 ns, ended it at every corner.
+XSC1 straight vss cap_cmim w=2.6u l=2.6u
+XSC2 crossed vss cap_cmim w=2.6u l=2.6u
 
 * non-overlapping chop phases
 * Each phase may rise only once the other's gate drive has turned and a further rc delay has passed.
@@ -96,7 +101,7 @@ XCW11 phi1e vss cparasitic c=5f
 XCW12 phi2 vss cparasitic c=5f
 XCW13 phi2b vss cparasitic c=2f
 XCW14 phi2e vss cparasitic c=5f
-XCW15 master vss cparasitic c=1f
+XCW15 next vss cparasitic c=1f
 XCW16 straight vss cparasitic c=1f
 XCW17 crossed vss cparasitic c=1f
 XCW18 timer vss cparasitic c=2f
@@ -124,3 +129,11 @@ XMNB y b vss vss sg13_lv_nmos w={wn} l=0.13u
 XMN y a vss vss sg13_lv_nmos w={wn} l=0.13u
 XMP y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
 .ends clkgen_inv
+
+* inverter enabled while en is high
+.subckt clkgen_cinv vdd vss a y en enb wn=0.3u wp=0.6u
+XMP1 up a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+XMP2 y enb up vdd sg13_lv_pmos w={wp} l=0.13u
+XMN2 y en down vss sg13_lv_nmos w={wn} l=0.13u
+XMN1 down a vss vss sg13_lv_nmos w={wn} l=0.13u
+.ends clkgen_cinv

@@ -12,7 +12,7 @@ PERIOD = synthetic.PERIOD
 CYCLES = 300
 
 
-def run(bits, vin=0.28, swing1=0.5, swing2=0.3, peak_at=None, currents=None, bit_window=None):
+def run(bits, vin=0.28, swing1=0.5, swing2=0.3, peak_at=None, currents=None, bit_window=None, skipped=()):
     """Columns of a 300-cycle run whose bitstream holds bits[k] through the falling edge of cycle k."""
     points = 40
     time = np.arange(0, (CYCLES + 0.6) * PERIOD, PERIOD / points)
@@ -23,6 +23,10 @@ def run(bits, vin=0.28, swing1=0.5, swing2=0.3, peak_at=None, currents=None, bit
         level *= (inside > bit_window[0]) & (inside < bit_window[1])
     supply = 1.2
     columns = {"time": time, "v(clk)": synthetic.clock(time), "v(bs)": supply * level}
+    # the chopper changes state 15 ns into each phase 1, except in the cycles listed in skipped
+    changes = np.cumsum([k not in skipped for k in range(CYCLES + 2)])
+    chop_cycle = np.floor((time - 15e-9) / PERIOD - 0.5).astype(int)
+    columns["v(xdut.chp)"] = supply * (changes[np.clip(chop_cycle, 0, CYCLES + 1)] % 2) * (chop_cycle >= 0)
     columns["v(inp_source)"] = np.full(len(time), 0.6 + vin / 2)
     columns["v(inn_source)"] = np.full(len(time), 0.6 - vin / 2)
     first = 0.5 * swing1 * np.sin(2 * np.pi * time / (7.3 * PERIOD))
@@ -62,6 +66,19 @@ def pattern(density, cycles=CYCLES):
 
 
 class Modulator(unittest.TestCase):
+    def test_chopper_toggling_every_cycle_misses_none(self):
+        self.assertEqual(self.measure(run(pattern(0.85)))["chop_missed"], 0)
+
+    def test_skipped_chop_cycles_are_counted(self):
+        self.assertEqual(self.measure(run(pattern(0.85), skipped=(100, 250)))["chop_missed"], 2)
+        self.assertEqual(self.measure(run(pattern(0.85), skipped=(10,)))["chop_missed"], 0)
+
+    def test_missing_chop_phase_fails(self):
+        columns = run(pattern(0.85))
+        del columns["v(xdut.chp)"]
+        with self.assertRaisesRegex(MeasureError, "lacks"):
+            self.measure(columns)
+
     def measure(self, columns, log="Transient analysis time = 150.0\n"):
         with tempfile.TemporaryDirectory() as folder:
             synthetic.write(Path(folder) / "sdm.txt", columns)
