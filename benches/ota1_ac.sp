@@ -30,6 +30,7 @@ rclk clk_source clk 50
 * chopping on
 vchop chop_source 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 rchop chop_source chop 1k
+.include breakpoints.inc
 
 * the dac alternates every cycle, so the output steps by 0.2 V each phase 2 and returns
 vq q_source 0 dc 0 pulse(0 {vdd} {period/2+5n} 0.3n 0.3n {period-0.3n} {2*period})
@@ -88,6 +89,16 @@ lh_out2n out2n h_out2n 1e12
 vh_out2n h_out2n 0 dc 0
 lh_cmc2 cmc2 h_cmc2 1e12
 vh_cmc2 h_cmc2 0 dc 0
+* The divider's stored nodes are held as well. Left to itself, its latches made the held operating point fall
+* back on a transient one at ss_cold, which now and then returned nothing.
+lh_straight xclock.straight h_straight 1e12
+vh_straight h_straight 0 dc 0
+lh_crossed xclock.crossed h_crossed 1e12
+vh_crossed h_crossed 0 dc 0
+lh_next xclock.next h_next 1e12
+vh_next h_next 0 dc 0
+lh_nextf xclock.nextf h_nextf 1e12
+vh_nextf h_nextf 0 dc 0
 lh_chp chp h_chp 1e12
 vh_chp h_chp 0 dc 0
 lh_chn chn h_chn 1e12
@@ -96,6 +107,7 @@ vh_chn h_chn 0 dc 0
 .save v(vdd) v(vcm) v(vgp) v(vgn) v(outp) v(outn) v(drivep) v(driven) v(cmc_gate) v(cmc_drive)
 + v(stage1p) v(stage1n) i(vinjp) i(vinjn) i(vinjc) i(vsupply_int1)
 + v(vg2p) v(vg2n) v(out2p) v(out2n) v(cmc2) v(chp) v(chn)
++ v(xclock.straight) v(xclock.crossed) v(xclock.next) v(xclock.nextf)
 .tran 0.5n 6836n 0 1n uic
 
 * A shunt of 1e12 Ohm on every node lets the held operating point converge at ss_cold, where it otherwise
@@ -136,6 +148,10 @@ foreach phase 2 1
   let sample = length(time) - length(time)*mean(late)
   foreach node vgp vgn outp outn cmc_gate vg2p vg2n out2p out2n cmc2 chp chn
     let held = v($node)[sample]
+    alter vh_$node dc = $&held
+  end
+  foreach node straight crossed next nextf
+    let held = v(xclock.$node)[sample]
     alter vh_$node dc = $&held
   end
 

@@ -37,7 +37,7 @@ CMFB_PMOS = (1.0, 0.5)
 # R1 keeps the 1600 um of the schematic: 32 stripes of 49.3 um and 31 bends of the model's 0.727 um each
 R1_BENDS = 31
 R1_STRIPE = 49.3
-RZ = (1.0, 17.4)
+RZ = (1.0, 22)
 CC_SIDE = 28.25
 CL_SIDE = 25.8
 BALANCE_SIDE = 22.2

@@ -114,10 +114,14 @@ run
 alter vclk_hold dc = 0
 let late = time gt 6443n
 let sample = length(time) - length(time)*mean(late)
-foreach node vgp vgn outp outn cmc_gate vg2p vg2n out2p out2n cmc2
+foreach node vgp vgn outp outn cmc_gate vg2p vg2n out2p out2n cmc2 chp chn
   let held = v($node)[sample]
   alter vh_$node dc = $&held
   set held_$node = $&held
+end
+foreach node straight crossed next nextf
+  let held = v(xclock.$node)[sample]
+  alter vh_$node dc = $&held
 end
 
 * noise at the virtual grounds, which follow the amplifier's input noise inside the loop bandwidth

@@ -49,8 +49,8 @@ XM6p outp cmc vdd vdd sg13_lv_pmos w=200u l=1u ng=10 $ 100 uA at the diode densi
 XM6n outn cmc vdd vdd sg13_lv_pmos w=200u l=1u ng=10
 
 * miller compensation
-XRzp x1p zp vss rppd w=1u l=17.4u $ 4.6 kOhm, 2.4/gm2 puts the zero at 2.5 times the phase 1 unity gain
-XRzn x1n zn vss rppd w=1u l=17.4u
+XRzp x1p zp vss rppd w=1u l=22u $ 5.8 kOhm, near the peak of the phase 1 margin on the extraction, 1.3 deg above 4.6 kOhm at ff_cold
+XRzn x1n zn vss rppd w=1u l=22u
 XCcp zp outp cap_cmim w=28.25u l=28.25u $ 1.2 pF
 XCcn zn outn cap_cmim w=28.25u l=28.25u
 
