@@ -1,19 +1,19 @@
-* forced time points after each clk rise
+* forced time points after each clk rise, the first at clock_rise
 * Without them about half of the 300-cycle runs stop with 'timestep too small': a device evaluation gives NaN after
 * a long step into the phi1e edge, 3.4 to 6 ns after clk rises, where the comparator and the top-plate switches
 * turn on. With breakpoints every 0.5 ns from 1.5 to 7 ns after the edge, eight 300-cycle runs at tt with inputs
 * near +-0.28 V all completed, where four of six had stopped without them. The sources drive only their resistors.
-vbreak1 break1 0 pulse(0 1 {period/2+1.5n} 0.5n 0.5n 0.5n {period})
+vbreak1 break1 0 pulse(0 1 {clock_rise+1.5n} 0.5n 0.5n 0.5n {period})
 rbreak1 break1 0 1k
-vbreak2 break2 0 pulse(0 1 {period/2+3.5n} 0.5n 0.5n 0.5n {period})
+vbreak2 break2 0 pulse(0 1 {clock_rise+3.5n} 0.5n 0.5n 0.5n {period})
 rbreak2 break2 0 1k
-vbreak3 break3 0 pulse(0 1 {period/2+5.5n} 0.5n 0.5n 0.5n {period})
+vbreak3 break3 0 pulse(0 1 {clock_rise+5.5n} 0.5n 0.5n 0.5n {period})
 rbreak3 break3 0 1k
 
 * the chop edges, 13 to 25 ns after clk rises over the corners, every 1 ns
-vbreak4 break4 0 pulse(0 1 {period/2+13n} 1n 1n 1n {period})
+vbreak4 break4 0 pulse(0 1 {clock_rise+13n} 1n 1n 1n {period})
 rbreak4 break4 0 1k
-vbreak5 break5 0 pulse(0 1 {period/2+17n} 1n 1n 1n {period})
+vbreak5 break5 0 pulse(0 1 {clock_rise+17n} 1n 1n 1n {period})
 rbreak5 break5 0 1k
-vbreak6 break6 0 pulse(0 1 {period/2+21n} 1n 1n 1n {period})
+vbreak6 break6 0 pulse(0 1 {clock_rise+21n} 1n 1n 1n {period})
 rbreak6 break6 0 1k

@@ -31,6 +31,8 @@ rvcmi vcmi0 vcmi 50
 * clock, 2.56 MHz through 50 Ohm
 vclk clksrc 0 pulse(0 {vdd} {first-0.25n} 0.5n 0.5n {period/2-0.5n} {period})
 rclk clksrc clk 50
+.param clock_rise={first}
+.include breakpoints.inc
 rchop vdd chop 1k
 * bias reference of the clock generator's chop timer
 iibias 0 ibias 10u

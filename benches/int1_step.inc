@@ -29,6 +29,7 @@ rclk clk_source clk 50
 * divider. Raised before the second phase 1 it leaves the long phase 2 crossed, before the third straight.
 vchop chop_source 0 pwl(0 0 {chopstart} 0 {chopstart+1n} {vdd})
 rchop chop_source chop 1k
+.param clock_rise={period/2}
 .include breakpoints.inc
 
 * the dac alternates every cycle, which walks the output between 0 and -0.2 V (sign -1: 0 and +0.2 V) and ends

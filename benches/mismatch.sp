@@ -24,6 +24,7 @@ ribias ibias 0 10meg
 * clock, phase 2 first
 vclk clk_source 0 pulse(0 {vdd} {period/2} 0.5n 0.5n {period/2-0.5n} {period})
 rclk clk_source clk 50
+.param clock_rise={period/2}
 .include breakpoints.inc
 
 * the chopper straight for eleven cycles, then chopping

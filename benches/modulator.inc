@@ -25,6 +25,7 @@ rinp inp_source inp 1k
 rinn inn_source inn 1k
 vclk clk_source 0 pulse(0 {vdd} {period/2} 0.5n 0.5n {period/2-0.5n} {period})
 rclk clk_source clk 50
+.param clock_rise={period/2}
 .include breakpoints.inc
 
 * chopping on

@@ -30,6 +30,7 @@ rclk clk_source clk 50
 * chopping on
 vchop chop_source 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 rchop chop_source chop 1k
+.param clock_rise={period/2}
 .include breakpoints.inc
 
 * the dac alternates every cycle, so the output steps by 0.2 V each phase 2 and returns

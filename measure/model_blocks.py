@@ -184,7 +184,9 @@ def curves_deck(root, header, netlist, folder):
     (folder / "int1_broken.spice").write_text(subckt)
     replace = [(rf"^lh_{node} {node} h_{node} 1e12$", f"lh_{node} {node} r_{node} 1e12\nrh_{node} r_{node} h_{node} 1m")
                for node in (*OUTPUTS, *CONTROLS)]
-    replace.append((r"^\.option rshunt=1e12$", ".option rshunt=1e12\n" + SERVOS))
+    # The sweeps take a shunt of 1e11 Ohm: at 1e12 the sweep of OTA2 found no operating point at ss_cold once
+    # clkgen held the chop divider. It loads the held nodes by 10 pA/V.
+    replace.append((r"^\.option rshunt=1e12$", ".option rshunt=1e11\n" + SERVOS))
     # the noise analysis writes nothing while a .save list stands
     replace.append((r"^\.save [^\n]*(\n\+[^\n]*)*", ""))
     noise = NOISE_COMMANDS.format(output="v(vgp,vgn)", source="vinjp", start=NOISE_FROM_HZ, stop=NOISE_TO_HZ,
