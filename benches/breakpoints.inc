@@ -10,10 +10,14 @@ rbreak2 break2 0 1k
 vbreak3 break3 0 pulse(0 1 {clock_rise+5.5n} 0.5n 0.5n 0.5n {period})
 rbreak3 break3 0 1k
 
-* the chop edges, 13 to 25 ns after clk rises over the corners, every 1 ns
-vbreak4 break4 0 pulse(0 1 {clock_rise+13n} 1n 1n 1n {period})
+* the chop timer and the chop edges, 8 to 27 ns after clk rises over the corners, every 1 ns
+vbreak4 break4 0 pulse(0 1 {clock_rise+8n} 1n 1n 1n {period})
 rbreak4 break4 0 1k
-vbreak5 break5 0 pulse(0 1 {clock_rise+17n} 1n 1n 1n {period})
+vbreak5 break5 0 pulse(0 1 {clock_rise+12n} 1n 1n 1n {period})
 rbreak5 break5 0 1k
-vbreak6 break6 0 pulse(0 1 {clock_rise+21n} 1n 1n 1n {period})
+vbreak6 break6 0 pulse(0 1 {clock_rise+16n} 1n 1n 1n {period})
 rbreak6 break6 0 1k
+vbreak7 break7 0 pulse(0 1 {clock_rise+20n} 1n 1n 1n {period})
+rbreak7 break7 0 1k
+vbreak8 break8 0 pulse(0 1 {clock_rise+24n} 1n 1n 1n {period})
+rbreak8 break8 0 1k

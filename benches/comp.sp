@@ -2,7 +2,6 @@ comparator decision time after an opposite decision, hysteresis and offset
 .include ../spice/comparator.spice
 .include ../spice/clkgen.spice
 .include ../spice/dacdrv.spice
-.include ../spice/bias.spice
 
 .param vcm={vdd/2}
 .param period=390.625n
@@ -34,10 +33,9 @@ rclk clksrc clk 50
 .param clock_rise={first}
 .include breakpoints.inc
 rchop vdd chop 1k
-* bias reference of the clock generator's chop timer
-iibias 0 ibias 10u
-ribias ibias 0 10meg
-Xbias vdd 0 ibias ibn1 ibn2 ibc vcmi_bias bias
+* the chop timer's bias, as the bias cell sinks it
+iibc ibc 0 2.5u
+ribc ibc 0 10meg
 Xclock vdd 0 clk chop ibc phi1 phi1b phi1e phi2 phi2b phi2e chp chn clkgen
 
 * Start the operating point from phase 2, where the clock stands at time zero. Without this hint the operating

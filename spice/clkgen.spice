@@ -54,12 +54,17 @@ XMC2 nextf vss cap_cmim w=2.6u l=2.6u
 * from 0.8 to 1.2 of its value. The mirror has its own diode, since its gate kicks as the source turns on and
 * off, and on the ibias line they had moved the amplifier's references by several mV.
 XTD ibc ibc vdd vdd sg13_lv_pmos w=4u l=1u $ takes the 2.5 uA that bias sinks from ibc
-XTM feed ibc vdd vdd sg13_lv_pmos w=4u l=1u
-XTS timer phi1b feed vdd sg13_lv_pmos w=0.3u l=0.13u $ below the source, so no node floats in phase 2; small, so feed brings little charge
+XTS top phi1b vdd vdd sg13_lv_pmos w=1u l=0.13u $ above the source, so timer shares no charge with its drain
+XTM timer ibc top vdd sg13_lv_pmos w=4u l=1u
 XTR timer phi1b vss vss sg13_lv_nmos w=1u l=0.13u $ clears timer within the 190 ns of phase 2
 XTC timer vss cap_cmim w=4.47u l=4.47u $ 30 fF, about 45 fF with the drains and gate on timer
-XTI1 vdd vss timer strobeb clkgen_inv wn=0.3u wp=0.6u $ threshold near mid-rail
-XTI2 vdd vss strobeb strobe clkgen_inv wn=0.3u wp=0.6u
+* Three stages of gain turn the slow ramp into sharp strobes, so the slave's writer and keeper pass each other
+* quickly. With one stage the strobes took 2 ns, and the model's comparator run at ff_cold stopped with 'timestep too
+* small' in that overlap.
+XTI1 vdd vss timer sharp clkgen_inv wn=0.3u wp=0.6u $ threshold near mid-rail
+XTI2 vdd vss sharp sharpb clkgen_inv wn=0.3u wp=0.6u
+XTI3 vdd vss sharpb strobeb clkgen_inv wn=0.3u wp=0.6u
+XTI4 vdd vss strobeb strobe clkgen_inv wn=0.3u wp=0.6u
 
 * slave, open once the timer has run
 * The keeper pulls straight up harder than it pulls it down, so a supply ramp leaves the divider in the straight
