@@ -20,17 +20,22 @@ def clock_cycles(time, clock, cycles):
     return rising[-cycles - 1:]
 
 
-def decisions(time, clock, bitstream, edges):
-    """Bitstream samples on the falling clock edge inside each cycle, as the decimator takes them."""
-    supply = clock.max()
-    falling = crossings(time, clock, supply / 2, rising=False)
-    samples = []
+def phase1_ends(time, clock, edges):
+    """The falling clock edge inside each cycle, which ends its phase 1."""
+    falling = crossings(time, clock, clock.max() / 2, rising=False)
+    ends = []
     for start, end in zip(edges[:-1], edges[1:]):
         inside = falling[(falling > start) & (falling < end)]
         if len(inside) != 1:
             raise MeasureError(f"the cycle from {start:.4g} s has {len(inside)} falling clock edges")
-        samples.append(inside[0])
-    values = value_at(time, bitstream, np.array(samples))
+        ends.append(inside[0])
+    return np.array(ends)
+
+
+def decisions(time, clock, bitstream, edges):
+    """Bitstream samples on the falling clock edge inside each cycle, as the decimator takes them."""
+    supply = clock.max()
+    values = value_at(time, bitstream, phase1_ends(time, clock, edges))
     if np.any(np.abs(values - supply / 2) < 0.3 * supply):
         raise MeasureError("a bitstream sample lies between the logic levels")
     return (values > supply / 2).astype(float)
@@ -44,6 +49,31 @@ def state_peak(time, clock, signal, start, end):
     if len(instants) < 2:
         raise MeasureError("the judged window holds no phase ends")
     return float(np.abs(value_at(time, signal, instants)).max())
+
+
+def fit_coefficient(change, drive):
+    """Least-squares slope and intercept of change against drive, and the standard error of the slope."""
+    design = np.column_stack([drive, np.ones(len(drive))])
+    solution, _, rank, _ = np.linalg.lstsq(design, change, rcond=None)
+    if rank < 2:
+        raise MeasureError("the integrator's drive takes a single value, so its coefficient can't be fitted")
+    residuals = change - design @ solution
+    variance = residuals @ residuals / (len(change) - 2)
+    covariance = variance * np.linalg.inv(design.T @ design)
+    return float(solution[0]), float(np.sqrt(covariance[0, 0]))
+
+
+def coefficients(time, clock, first, second, bits, vin, edges):
+    """Coefficients of both integrators from the states held at the end of each phase 1, where the comparator has
+    decided on V2 and int2 has sampled V1, against the decision of the same cycle."""
+    instants = phase1_ends(time, clock, edges) - STATE_BEFORE_EDGE_S
+    state1 = value_at(time, first, instants)
+    state2 = value_at(time, second, instants)
+    feedback = (2 * bits[:-1] - 1) * FULL_SCALE
+    coefficient1, error1 = fit_coefficient(np.diff(state1), vin - feedback)
+    coefficient2, error2 = fit_coefficient(np.diff(state2), state1[:-1] - feedback)
+    return {"coefficient1": coefficient1, "coefficient2": coefficient2,
+            "coefficient1_error": error1, "coefficient2_error": error2}
 
 
 def mean_power(time, volts, amperes, start, end):
@@ -82,7 +112,7 @@ def figures(columns):
         "swing2_state_v": state_peak(time, columns["v(clk)"], second, edges[0], edges[-1]),
         "power_mw": float(power) * 1e3,
         "chop_missed": float(chop_missed(time, columns["v(clk)"], columns["v(xdut.chp)"], edges)),
-    }
+    } | coefficients(time, columns["v(clk)"], first, second, bits, vin, edges)
 
 
 NAMES = ["time", "v(clk)", "v(bs)", "v(xdut.chp)", "v(inp_source)", "v(inn_source)", "v(xdut.out1p)", "v(xdut.out1n)", "v(xdut.out2p)", "v(xdut.out2n)",

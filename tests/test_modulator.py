@@ -55,6 +55,28 @@ def held_states(columns, states, spike=None):
     return columns
 
 
+def loop(first_coefficient, second_coefficient, vin=0.28, offsets=(0.0, 0.0), noise_v=0.0):
+    """Columns of a run of the ideal loop with the given integrator coefficients and offsets, each state held
+    through the phase 1 of its cycle and its successor through the phase 2, with seeded noise on the states."""
+    first, second, bits = [0.0], [0.0], []
+    for _ in range(CYCLES + 1):
+        decision = 1.0 if second[-1] >= 0 else -1.0
+        bits.append(int(decision > 0))
+        first.append(first[-1] + first_coefficient * (vin - decision * modulator.FULL_SCALE) + offsets[0])
+        second.append(second[-1] + second_coefficient * (first[-2] - decision * modulator.FULL_SCALE) + offsets[1])
+    generator = np.random.default_rng(7)
+    columns = run(bits, vin=vin)
+    time = columns["time"]
+    half = np.floor((time - 12e-9) / (PERIOD / 2)).astype(int)
+    cycle = np.clip(half // 2, 0, CYCLES)
+    for name, states in (("out1", np.array(first)), ("out2", np.array(second))):
+        states = states + generator.normal(0.0, noise_v, len(states)) if noise_v else states
+        level = np.where(half % 2 == 1, states[cycle], states[cycle + 1])
+        columns[f"v(xdut.{name}p)"] = 0.6 + level / 2
+        columns[f"v(xdut.{name}n)"] = 0.6 - level / 2
+    return columns
+
+
 def pattern(density, cycles=CYCLES):
     """A first-order sigma-delta sequence of the given ones density."""
     accumulator, bits = 0.0, []
@@ -104,13 +126,14 @@ class Modulator(unittest.TestCase):
         self.assertAlmostEqual(found["density_error"], abs(np.mean(pattern(0.85)[-256:]) - 0.15), places=9)
 
     def test_only_last_cycles_judged(self):
-        bits = [1] * 44 + [0] * 256
-        self.assertEqual(self.measure(run(bits, vin=-0.4))["density"], 0.0)
+        bits = [1] * 44 + pattern(0.25, 256)
+        self.assertEqual(self.measure(run(bits, vin=-0.2))["density"], 0.25)
 
     def test_samples_on_falling_edge(self):
         # the bit is valid only around the falling edge, in the middle of each cycle
-        found = self.measure(run([1] * CYCLES, vin=0.4, bit_window=(0.3, 0.7)))
-        self.assertEqual(found["density"], 1.0)
+        bits = pattern(0.85)
+        found = self.measure(run(bits, vin=0.28, bit_window=(0.3, 0.7)))
+        self.assertAlmostEqual(found["density"], np.mean(bits[-256:]), places=9)
 
     def test_swings_are_peak_magnitudes(self):
         found = self.measure(run(pattern(0.5), vin=0.0, swing1=0.5, swing2=0.3))
@@ -145,6 +168,44 @@ class Modulator(unittest.TestCase):
         states[40] = 0.55
         found = self.measure(held_states(run(pattern(0.5), vin=0.0), states))
         self.assertAlmostEqual(found["swing1_state_v"], 0.1, places=6)
+
+    def test_coefficients_of_ideal_loop(self):
+        found = self.measure(loop(0.497, 0.503))
+        self.assertAlmostEqual(found["coefficient1"], 0.497, delta=1e-4)
+        self.assertAlmostEqual(found["coefficient2"], 0.503, delta=1e-4)
+        self.assertLess(found["coefficient1_error"], 1e-6)
+        self.assertLess(found["coefficient2_error"], 1e-6)
+
+    def test_swapped_coefficients_are_seen(self):
+        found = self.measure(loop(0.503, 0.497))
+        self.assertAlmostEqual(found["coefficient1"], 0.503, delta=1e-4)
+        self.assertAlmostEqual(found["coefficient2"], 0.497, delta=1e-4)
+
+    def test_coefficients_with_offsets_at_negative_input(self):
+        found = self.measure(loop(0.497, 0.503, vin=-0.28, offsets=(2e-3, -1e-3)))
+        self.assertAlmostEqual(found["density"], 0.15, delta=0.01)
+        self.assertAlmostEqual(found["coefficient1"], 0.497, delta=1e-4)
+        self.assertAlmostEqual(found["coefficient2"], 0.503, delta=1e-4)
+
+    def test_coefficient_error_from_state_noise(self):
+        # 1 mV on each state puts sqrt(2) mV on each change; 255 changes with 85 % of one decision and a drive
+        # step of 0.8 V give a slope error of 0.31e-3
+        found = self.measure(loop(0.497, 0.503, noise_v=1e-3))
+        self.assertAlmostEqual(found["coefficient1_error"], 0.31e-3, delta=0.06e-3)
+        self.assertAlmostEqual(found["coefficient1"], 0.497, delta=4 * found["coefficient1_error"])
+        self.assertAlmostEqual(found["coefficient2"], 0.503, delta=4 * found["coefficient2_error"])
+
+    def test_stuck_decision_fails_the_fit(self):
+        columns = loop(0.497, 0.503)
+        columns["v(bs)"] = np.full(len(columns["time"]), 1.2)
+        with self.assertRaisesRegex(MeasureError, "single value"):
+            self.measure(columns)
+
+    def test_missing_second_output_fails(self):
+        columns = loop(0.497, 0.503)
+        del columns["v(xdut.out2n)"]
+        with self.assertRaisesRegex(MeasureError, "lacks"):
+            self.measure(columns)
 
     def test_power_sums_every_supply_with_sign(self):
         found = self.measure(run(pattern(0.5), vin=0.0))
