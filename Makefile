@@ -65,3 +65,16 @@ curves: extracted
 plots:
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) doc/plots.py
+
+RELTOL_CORNERS := tt,ss_cold,ss_hot,ff_cold
+RELTOL_JOBS ?= 4
+
+# sdm_dc and int1_step at reltol 1e-4 and 1e-3, and sdm_dc's mismatch samples at 1e-3, outside CI (doc/reltol.rst)
+.PHONY: reltol
+reltol: extracted
+	signoff sim benches/reltol.toml int1_step_reltol_1e4 int1_step_reltol_1e3 int1_chop_reltol_1e6 int1_chop_reltol_1e3 \
+		--corner $(RELTOL_CORNERS) --samples 0 -j $(RELTOL_JOBS) --out build/reltol/int1
+	signoff sim benches/reltol.toml sdm_dc_reltol_1e4 sdm_dc_reltol_1e3 \
+		--corner $(RELTOL_CORNERS) --samples 0 --at vin=0.28,-0.28 -j $(RELTOL_JOBS) --out build/reltol/sdm
+	signoff sim benches/reltol.toml sdm_dc_reltol_1e3 \
+		--corner $(RELTOL_CORNERS) --samples 3 --at vin=0.28,-0.28 -j $(RELTOL_JOBS) --out build/reltol/samples

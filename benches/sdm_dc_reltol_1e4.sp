@@ -1,0 +1,4 @@
+sdm_dc_reltol_1e4: modulator at a dc input, 300 cycles, reltol 1e-4
+.include sdm_dc_reltol.inc
+.option reltol=1e-4
+.end
