@@ -69,12 +69,15 @@ plots:
 RELTOL_CORNERS := tt,ss_cold,ss_hot,ff_cold
 RELTOL_JOBS ?= 4
 
-# sdm_dc and int1_step at reltol 1e-4 and 1e-3, and sdm_dc's mismatch samples at 1e-3, outside CI (doc/reltol.rst)
+# sdm_dc and int1_step at reltol 1e-4 and 1e-3, and sdm_dc's mismatch samples at 1e-3, outside CI (doc/reltol.rst);
+# every run is made even when one stops, and a stop fails the target at the end
 .PHONY: reltol
 reltol: extracted
+	status=0; \
 	signoff sim benches/reltol.toml int1_step_reltol_1e4 int1_step_reltol_1e3 int1_chop_reltol_1e6 int1_chop_reltol_1e3 \
-		--corner $(RELTOL_CORNERS) --samples 0 -j $(RELTOL_JOBS) --out build/reltol/int1
+		--corner $(RELTOL_CORNERS) --samples 0 -j $(RELTOL_JOBS) --out build/reltol/int1 || status=1; \
 	signoff sim benches/reltol.toml sdm_dc_reltol_1e4 sdm_dc_reltol_1e3 \
-		--corner $(RELTOL_CORNERS) --samples 0 --at vin=0.28,-0.28 -j $(RELTOL_JOBS) --out build/reltol/sdm
+		--corner $(RELTOL_CORNERS) --samples 0 --at vin=0.28,-0.28 -j $(RELTOL_JOBS) --out build/reltol/sdm || status=1; \
 	signoff sim benches/reltol.toml sdm_dc_reltol_1e3 \
-		--corner $(RELTOL_CORNERS) --samples 3 --at vin=0.28,-0.28 -j $(RELTOL_JOBS) --out build/reltol/samples
+		--corner $(RELTOL_CORNERS) --samples 3 --at vin=0.28,-0.28 -j $(RELTOL_JOBS) --out build/reltol/samples || status=1; \
+	exit $$status
