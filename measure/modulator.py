@@ -63,17 +63,22 @@ def fit_coefficient(change, drive):
     return float(solution[0]), float(np.sqrt(covariance[0, 0]))
 
 
-def coefficients(time, clock, first, second, bits, vin, edges):
+def coefficients(state1, state2, bits, vin):
     """Coefficients of both integrators from the states held at the end of each phase 1, where the comparator has
     decided on V2 and int2 has sampled V1, against the decision of the same cycle."""
-    instants = phase1_ends(time, clock, edges) - STATE_BEFORE_EDGE_S
-    state1 = value_at(time, first, instants)
-    state2 = value_at(time, second, instants)
     feedback = (2 * bits[:-1] - 1) * FULL_SCALE
     coefficient1, error1 = fit_coefficient(np.diff(state1), vin - feedback)
     coefficient2, error2 = fit_coefficient(np.diff(state2), state1[:-1] - feedback)
     return {"coefficient1": coefficient1, "coefficient2": coefficient2,
             "coefficient1_error": error1, "coefficient2_error": error2}
+
+
+def decisions_against(state2, bits):
+    """Decisions that disagree with the sign of the V2 they were made on, and the largest magnitude of V2 among
+    them. The comparator's own offset counts as well, so only runs without mismatch should find none."""
+    against = (state2 > 0) != (bits > 0.5)
+    largest = float(np.abs(state2[against]).max()) if against.any() else 0.0
+    return {"decisions_against_v2": float(against.sum()), "decision_against_v2_max_mv": largest * 1e3}
 
 
 def mean_power(time, volts, amperes, start, end):
@@ -103,7 +108,7 @@ def figures(columns):
     first = columns["v(xdut.out1p)"] - columns["v(xdut.out1n)"]
     second = columns["v(xdut.out2p)"] - columns["v(xdut.out2n)"]
     power = sum(mean_power(time, columns[f"v({name})"], columns[f"i(vmeter_{name})"], edges[0], edges[-1]) for name in SUPPLIES)
-    return {
+    found = {
         "density": density,
         "density_error": abs(density - (1 + vin / FULL_SCALE) / 2),
         "swing1_v": float(np.abs(first[inside]).max()),
@@ -112,7 +117,11 @@ def figures(columns):
         "swing2_state_v": state_peak(time, columns["v(clk)"], second, edges[0], edges[-1]),
         "power_mw": float(power) * 1e3,
         "chop_missed": float(chop_missed(time, columns["v(clk)"], columns["v(xdut.chp)"], edges)),
-    } | coefficients(time, columns["v(clk)"], first, second, bits, vin, edges)
+    }
+
+    instants = phase1_ends(time, columns["v(clk)"], edges) - STATE_BEFORE_EDGE_S
+    state1, state2 = value_at(time, first, instants), value_at(time, second, instants)
+    return found | coefficients(state1, state2, bits, vin) | decisions_against(state2, bits)
 
 
 NAMES = ["time", "v(clk)", "v(bs)", "v(xdut.chp)", "v(inp_source)", "v(inn_source)", "v(xdut.out1p)", "v(xdut.out1n)", "v(xdut.out2p)", "v(xdut.out2n)",

@@ -55,21 +55,29 @@ def held_states(columns, states, spike=None):
     return columns
 
 
-def loop(first_coefficient, second_coefficient, vin=0.28, offsets=(0.0, 0.0), noise_v=0.0):
-    """Columns of a run of the ideal loop with the given integrator coefficients and offsets, each state held
-    through the phase 1 of its cycle and its successor through the phase 2, with seeded noise on the states."""
+def ideal_states(first_coefficient, second_coefficient, vin=0.28, offsets=(0.0, 0.0)):
+    """States and decisions of the ideal loop, V1[n] and V2[n] for n up to CYCLES + 1."""
     first, second, bits = [0.0], [0.0], []
     for _ in range(CYCLES + 1):
         decision = 1.0 if second[-1] >= 0 else -1.0
         bits.append(int(decision > 0))
         first.append(first[-1] + first_coefficient * (vin - decision * modulator.FULL_SCALE) + offsets[0])
         second.append(second[-1] + second_coefficient * (first[-2] - decision * modulator.FULL_SCALE) + offsets[1])
+    return np.array(first), np.array(second), bits
+
+
+def loop(first_coefficient, second_coefficient, vin=0.28, offsets=(0.0, 0.0), noise_v=0.0, flipped=()):
+    """Columns of a run of the ideal loop with the given integrator coefficients and offsets, each state held
+    through the phase 1 of its cycle and its successor through the phase 2, with seeded noise on the states. The
+    bitstream is inverted in the flipped cycles, while the states follow the loop's own decisions."""
+    first, second, bits = ideal_states(first_coefficient, second_coefficient, vin, offsets)
+    bits = [1 - bit if cycle in flipped else bit for cycle, bit in enumerate(bits)]
     generator = np.random.default_rng(7)
     columns = run(bits, vin=vin)
     time = columns["time"]
     half = np.floor((time - 12e-9) / (PERIOD / 2)).astype(int)
     cycle = np.clip(half // 2, 0, CYCLES)
-    for name, states in (("out1", np.array(first)), ("out2", np.array(second))):
+    for name, states in (("out1", first), ("out2", second)):
         states = states + generator.normal(0.0, noise_v, len(states)) if noise_v else states
         level = np.where(half % 2 == 1, states[cycle], states[cycle + 1])
         columns[f"v(xdut.{name}p)"] = 0.6 + level / 2
@@ -206,6 +214,26 @@ class Modulator(unittest.TestCase):
         del columns["v(xdut.out2n)"]
         with self.assertRaisesRegex(MeasureError, "lacks"):
             self.measure(columns)
+
+    def test_decisions_on_the_sign_of_v2_find_none(self):
+        found = self.measure(loop(0.497, 0.503))
+        self.assertEqual(found["decisions_against_v2"], 0)
+        self.assertEqual(found["decision_against_v2_max_mv"], 0)
+
+    def test_decisions_against_v2_counted_with_the_largest_in_either_order(self):
+        second = np.abs(ideal_states(0.497, 0.503)[1])
+        largest = 100 + int(np.argmax(second[100:250]))
+        before = 60 + int(np.argmin(second[60:largest - 5]))
+        after = largest + 5 + int(np.argmin(second[largest + 5:290]))
+        self.assertGreater(second[largest], 2 * max(second[before], second[after]))
+        for flipped in ((before, largest), (largest, after)):
+            found = self.measure(loop(0.497, 0.503, flipped=flipped))
+            self.assertEqual(found["decisions_against_v2"], 2)
+            self.assertAlmostEqual(found["decision_against_v2_max_mv"], second[largest] * 1e3, places=5)
+
+    def test_decisions_against_v2_before_judged_window_ignored(self):
+        found = self.measure(loop(0.497, 0.503, flipped=(20,)))
+        self.assertEqual(found["decisions_against_v2"], 0)
 
     def test_power_sums_every_supply_with_sign(self):
         found = self.measure(run(pattern(0.5), vin=0.0))
