@@ -7,6 +7,7 @@
 
 .control
 run
+rusage trantime
 set wr_singlescale
 set wr_vecnames
 wrdata step.txt v(clk) v(outp) v(outn) v(xdut.xota.x1p) v(xdut.xota.x1n)
