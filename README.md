@@ -168,6 +168,7 @@ Longer runs outside CI, each recorded in doc/datasheet.rst with what it printed:
     make sine          # 2,560 cycles of the transistor modulator with a -3 dBFS tone, against the model
     make curves plots  # the model's spectrum, SNDR against level and clipping curves, drawn into doc/
     make crossings     # the shortest bench of each block at the crossings of the ranges
+    make reltol        # sdm_dc and int1_step at reltol 1e-4 and 1e-3 at the four corners (doc/reltol.rst)
 
 `make test` is what CI runs (`.ci/run`, which installs what it uses and then prints signoff/pending). Both draw
 and extract int1 first (`make layout`, `make extracted`). `make crossings` runs the crossing corners and `make
@@ -203,11 +204,11 @@ sdm_dc and model_match take most of it.
 |---|---|
 | spice/ | one cell a file: ota1, cmfb1, ota2, cmfb2, sc1, sc2, comparator, clkgen, dacdrv, bias, and the parents int1, int2, sdm2 |
 | layout/ | int1.py, the layout of the first integrator; fold.py, which folds the extracted fingers and drops the dummies; picture.py |
-| benches/ | ngspice decks, one a bench, the decimator's testbenches, and the configurations of the runs outside CI (crossings, sine, curves) |
+| benches/ | ngspice decks, one a bench, the decimator's testbenches, and the configurations of the runs outside CI (crossings, sine, curves, reltol) |
 | measure/ | the measurements that the benches' post scripts run, and the command benches: ota1_ac with its loop break, the symmetry of int1's extraction, the model benches, the decimator bench and its flow |
 | model/ | the Python model: the loop with its impairments, the sinc3 decimation and the sine-fit estimator |
 | rtl/ | sinc3_decimator.sv, the decimator in SystemVerilog |
 | flow/ | the decimator's OpenROAD flow configuration, constraints and slack script |
 | tests/ | unit tests of the measurements and the model, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| doc/ | the datasheet with its plots and plots.py, the design review, the crossing runs, and one note for each design failure met |
+| doc/ | the datasheet with its plots and plots.py, the design review, the crossing runs, the comparison of transient tolerances, and one note for each design failure met |
