@@ -20,17 +20,22 @@ def clock_cycles(time, clock, cycles):
     return rising[-cycles - 1:]
 
 
-def decisions(time, clock, bitstream, edges):
-    """Bitstream samples on the falling clock edge inside each cycle, as the decimator takes them."""
-    supply = clock.max()
-    falling = crossings(time, clock, supply / 2, rising=False)
-    samples = []
+def phase1_ends(time, clock, edges):
+    """The falling clock edge inside each cycle, which ends its phase 1."""
+    falling = crossings(time, clock, clock.max() / 2, rising=False)
+    ends = []
     for start, end in zip(edges[:-1], edges[1:]):
         inside = falling[(falling > start) & (falling < end)]
         if len(inside) != 1:
             raise MeasureError(f"the cycle from {start:.4g} s has {len(inside)} falling clock edges")
-        samples.append(inside[0])
-    values = value_at(time, bitstream, np.array(samples))
+        ends.append(inside[0])
+    return np.array(ends)
+
+
+def decisions(time, clock, bitstream, edges):
+    """Bitstream samples on the falling clock edge inside each cycle, as the decimator takes them."""
+    supply = clock.max()
+    values = value_at(time, bitstream, phase1_ends(time, clock, edges))
     if np.any(np.abs(values - supply / 2) < 0.3 * supply):
         raise MeasureError("a bitstream sample lies between the logic levels")
     return (values > supply / 2).astype(float)
@@ -44,6 +49,36 @@ def state_peak(time, clock, signal, start, end):
     if len(instants) < 2:
         raise MeasureError("the judged window holds no phase ends")
     return float(np.abs(value_at(time, signal, instants)).max())
+
+
+def fit_coefficient(change, drive):
+    """Least-squares slope and intercept of change against drive, and the standard error of the slope."""
+    design = np.column_stack([drive, np.ones(len(drive))])
+    solution, _, rank, _ = np.linalg.lstsq(design, change, rcond=None)
+    if rank < 2:
+        raise MeasureError("the integrator's drive takes a single value, so its coefficient can't be fitted")
+    residuals = change - design @ solution
+    variance = residuals @ residuals / (len(change) - 2)
+    covariance = variance * np.linalg.inv(design.T @ design)
+    return float(solution[0]), float(np.sqrt(covariance[0, 0]))
+
+
+def coefficients(state1, state2, bits, vin):
+    """Coefficients of both integrators from the states held at the end of each phase 1, where the comparator has
+    decided on V2 and int2 has sampled V1, against the decision of the same cycle."""
+    feedback = (2 * bits[:-1] - 1) * FULL_SCALE
+    coefficient1, error1 = fit_coefficient(np.diff(state1), vin - feedback)
+    coefficient2, error2 = fit_coefficient(np.diff(state2), state1[:-1] - feedback)
+    return {"coefficient1": coefficient1, "coefficient2": coefficient2,
+            "coefficient1_error": error1, "coefficient2_error": error2}
+
+
+def decisions_against(state2, bits):
+    """Decisions that disagree with the sign of the V2 they were made on, and the largest magnitude of V2 among
+    them. The comparator's own offset counts as well, so only runs without mismatch should find none."""
+    against = (state2 > 0) != (bits > 0.5)
+    largest = float(np.abs(state2[against]).max()) if against.any() else 0.0
+    return {"decisions_against_v2": float(against.sum()), "decision_against_v2_max_mv": largest * 1e3}
 
 
 def mean_power(time, volts, amperes, start, end):
@@ -73,7 +108,7 @@ def figures(columns):
     first = columns["v(xdut.out1p)"] - columns["v(xdut.out1n)"]
     second = columns["v(xdut.out2p)"] - columns["v(xdut.out2n)"]
     power = sum(mean_power(time, columns[f"v({name})"], columns[f"i(vmeter_{name})"], edges[0], edges[-1]) for name in SUPPLIES)
-    return {
+    found = {
         "density": density,
         "density_error": abs(density - (1 + vin / FULL_SCALE) / 2),
         "swing1_v": float(np.abs(first[inside]).max()),
@@ -83,6 +118,10 @@ def figures(columns):
         "power_mw": float(power) * 1e3,
         "chop_missed": float(chop_missed(time, columns["v(clk)"], columns["v(xdut.chp)"], edges)),
     }
+
+    instants = phase1_ends(time, columns["v(clk)"], edges) - STATE_BEFORE_EDGE_S
+    state1, state2 = value_at(time, first, instants), value_at(time, second, instants)
+    return found | coefficients(state1, state2, bits, vin) | decisions_against(state2, bits)
 
 
 NAMES = ["time", "v(clk)", "v(bs)", "v(xdut.chp)", "v(inp_source)", "v(inn_source)", "v(xdut.out1p)", "v(xdut.out1n)", "v(xdut.out2p)", "v(xdut.out2n)",
