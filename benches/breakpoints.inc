@@ -21,3 +21,11 @@ vbreak7 break7 0 pulse(0 1 {clock_rise+20n} 1n 1n 1n {period})
 rbreak7 break7 0 1k
 vbreak8 break8 0 pulse(0 1 {clock_rise+24n} 1n 1n 1n {period})
 rbreak8 break8 0 1k
+
+* the start of phase 2, 1.5 to 7.5 ns after clk falls, where S4 and the cmfb switches close
+vbreak9 break9 0 pulse(0 1 {clock_rise+period/2+1.5n} 0.5n 0.5n 0.5n {period})
+rbreak9 break9 0 1k
+vbreak10 break10 0 pulse(0 1 {clock_rise+period/2+3.5n} 0.5n 0.5n 0.5n {period})
+rbreak10 break10 0 1k
+vbreak11 break11 0 pulse(0 1 {clock_rise+period/2+5.5n} 0.5n 0.5n 0.5n {period})
+rbreak11 break11 0 1k

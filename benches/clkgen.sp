@@ -67,6 +67,7 @@ Xcmfb2 vload 0 out2p out2n vcm cmc2 phi1 phi2 ibn cmfb2
 * middle states
 .nodeset v(phi1)=0 v(phi1b)={vdd} v(phi1e)=0 v(phi2)={vdd} v(phi2b)=0 v(phi2e)={vdd} v(q)=0 v(qb)={vdd}
 .nodeset v(xclock.crossed)=0 v(xclock.straight)={vdd} v(chp)={vdd} v(chn)=0
+.nodeset v(xclock.next)={vdd} v(xclock.nextf)=0 v(xclock.timer)=0 v(xclock.strobe)=0
 
 .save v(vdd) v(clk) v(phi1) v(phi1b) v(phi1e) v(phi2) v(phi2b) v(phi2e) v(rpp) v(rnp) v(rpn) v(rnn) v(chp) v(chn) i(vvdd)
 

@@ -71,3 +71,4 @@ Xload vdd 0 outp outn refp refn vcm vcmi out2p out2n phi1 phi1b phi1e phi2 phi2e
 * the clock starts in phase 2, and a plain operating point can't find that at ss_cold
 .nodeset v(phi1)=0 v(phi1b)={vdd} v(phi1e)=0 v(phi2)={vdd} v(phi2b)=0 v(phi2e)={vdd}
 .nodeset v(xclock.crossed)=0 v(xclock.straight)={vdd} v(chp)={vdd} v(chn)=0
+.nodeset v(xclock.next)={vdd} v(xclock.nextf)=0 v(xclock.timer)=0 v(xclock.strobe)=0

@@ -87,6 +87,7 @@ cota2n cinn 0 0.25p
 .nodeset v(phi1)=0 v(phi1b)={vdd} v(phi1e)=0 v(phi2)={vdd} v(phi2b)=0 v(phi2e)={vdd}
 .nodeset v(q)=0 v(qb)={vdd}
 .nodeset v(xclock.crossed)=0 v(xclock.straight)={vdd} v(chp)={vdd} v(chn)=0
+.nodeset v(xclock.next)={vdd} v(xclock.nextf)=0 v(xclock.timer)=0 v(xclock.strobe)=0
 
 .save v(clk) v(vdd) v(dac) v(outp) v(outn) v(xdut.vgp) v(xdut.vgn) v(phi1e) v(q) v(qb) v(srcp) v(srcn) v(chp) v(chn)
 .tran 0.5n {cycles*period+10n} 0 10n

@@ -44,6 +44,7 @@ Xdecimator_input bs_load bs vdd 0 sg13g2_buf_1
 .nodeset v(xdut.phi1)=0 v(xdut.phi1b)={vdd} v(xdut.phi1e)=0 v(xdut.phi2)={vdd} v(xdut.phi2b)=0 v(xdut.phi2e)={vdd}
 .nodeset v(bs)=0 v(xdut.bsb)={vdd}
 .nodeset v(xdut.xclock.crossed)=0 v(xdut.xclock.straight)={vdd} v(xdut.chp)={vdd} v(xdut.chn)=0
+.nodeset v(xdut.xclock.next)={vdd} v(xdut.xclock.nextf)=0 v(xdut.xclock.timer)=0 v(xdut.xclock.strobe)=0
 
 * phi1e falling ends the input sample of each cycle
 .save v(clk) v(bs) v(inp_source) v(inn_source) v(xdut.phi1e)
