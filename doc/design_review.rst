@@ -4,7 +4,9 @@ Design review
 The architecture was reviewed before design work by reviewers who had only the requirements and the plan.
 Each finding below keeps its failing case, its severity, the fix that was made, and the bench, row or run that
 covers it now. Findings R9 to R11 came from a second reading of the plan, and R12 to R17 from a reading of the
-first circuit, its sdm_dc waveforms and the plan for drawing int1.
+first circuit, its sdm_dc waveforms and the plan for drawing int1. R18 to R29 came from a reading of the first
+release (netlists, a per-device noise analysis, the drawn int1 and the model) and of the plan for the chopped
+first integrator.
 
 .. list-table::
    :header-rows: 1
@@ -156,3 +158,90 @@ first circuit, its sdm_dc waveforms and the plan for drawing int1.
      - The layout fault (vgp and vgn swapped between sc1 and ota1 in layout/int1.py) sits in signoff/int1.toml with
        a build step that redraws the GDS, and fails lvs.
      - faults of signoff/int1.toml
+   * - R18
+     - OTA1's input noise in band was 20.5 uV rms at tt against 5 uV budgeted, nearly all flicker. The input pair
+       gave two thirds of the power and the 4u/2u bottoms of the loads one third, the flicker corner sat near
+       210 kHz, and 20 to 500 Hz alone held 16.7 uV, which left the SNDR 0.5 dB of margin and the dynamic range
+       4 dB short.
+     - serious
+     - OTA1 is chopped at fs/2, with an input chopper ahead of the pair and an output chopper between the loads and
+       the second stage, and clkgen makes the chop phases from a divide-by-2.
+     - rows sndr_margin, heart_noise, dynamic_range, ota1_offset_chopped (model_sndr, mismatch)
+   * - R19
+     - The model injected OTA1's noise from 100 Hz to 10 kHz as white noise and left out everything below 100 Hz,
+       so its heart-band noise read 11 dB low.
+     - serious
+     - The model injects OTA1's noise as a seeded sequence with the spectrum of the held integrator's
+       virtual-ground noise, extended below 100 Hz by a K/f fit, and prints the 20 to 500 Hz noise on its own.
+     - row heart_noise (model_sndr)
+   * - R20
+     - The model's sampled OTA1 term integrated the virtual-ground noise to 1 GHz with the switches' noise in it,
+       which counted their kT/C twice.
+     - serious
+     - Only OTA1's devices are summed from the per-device noise of the held integrator, over all frequencies and
+       with a weight of one.
+     - the single-pole loop test of the recipe (tests/test_device_noise.py), row sndr
+   * - R21
+     - The datasheet stated neither the decimator's droop nor its aliasing at a 20 kHz word rate.
+     - moderate
+     - Both are stated, with the band they leave for heart and breath sounds.
+     - the datasheet, section The decimator
+   * - R22
+     - The input pair and the mirror groups ended on taps with no dummy fingers, so well proximity and STI stress
+       fell on one half of each.
+     - serious
+     - Every matched group ends on a dummy finger at both ends, all of whose terminals sit on its rail, and the
+       folded netlist drops the dummies and keeps their wiring capacitance.
+     - layout reading (doc/int1_layout.png), row lvs of signoff/int1.toml, row ota1_offset_chopped
+   * - R23
+     - No substrate tie lay within 33 um of the input pair or the second-stage PMOS, while the p side's input
+       switches sat 9 um from the pair's well.
+     - serious
+     - A ring of substrate ties surrounds the pair's well, and rows of ties separate the rows of ota1 and the pin
+       row from the PMOS row.
+     - layout reading, row drc of signoff/int1.toml
+   * - R24
+     - ota1 was drawn on one side of the spine, so the wiring capacitance of its p and n nets differed by 5 to 48 %,
+       and vgn alone coupled to ibn, vgp alone to cmc.
+     - moderate
+     - ota1's halves are mirrored about the spine as sc1's are. The bench symmetry sums the wiring capacitance of
+       each twin pair from the extraction.
+     - row wiring_asymmetry of signoff/int1.toml (1.5 % or less on every pair)
+   * - R25
+     - Nothing kept the kit's metal fill off the capacitor array and the virtual-ground tracks.
+     - moderate
+     - NoMetFiller and the Activ and GatPoly nofill layers cover the array and the virtual-ground routing. The
+       metal nofill layers are left out, because Magic reads them as obstructions and drops the wiring
+       capacitance under them.
+     - layout reading, row pex of signoff/int1.toml
+   * - R26
+     - The chopper switches cost phase margin where OTA1 had least (3.7 deg to spare at ff_cold), a PMOS half of
+       the output chopper would see no overdrive at ss_cold, and the held AC bench saw only the chop state it
+       ended in.
+     - serious
+     - NMOS choppers, 3u/0.13u at the input (590 Ohm at ff_hot_low) and 4u/0.5u at the output (1.3 kOhm at
+       ss_cold). ota1_ac holds both chop states in both phases and prints the lowest margin. The Miller resistors
+       were lengthened to win back the margin that the redraw took.
+     - rows ota1_pm (signoff/int1.toml), ota1_pm_icm
+   * - R27
+     - A chop-state difference taken from final values is the offset, and the leak is (d/2)^2 of the power near
+       fs/2, so the bound is 1.8e-4.
+     - serious
+     - int1_step takes d from the difference of slopes, with a step of each sign in each chop state at reltol 1e-6,
+       and its measurement is tested with a known d and 1 mV of chopped offset.
+     - row chop_leak of signoff/int1.toml, tests/test_settle.py
+   * - R28
+     - Drawing the remaining leaves repeats R13 and R14 for each: their planted circuit faults stop reaching the
+       simulation, and sdm_startup's probe of int2's first stage vanishes in a flat extraction.
+     - serious
+     - Open. int2, the comparator and clkgen are not drawn yet, so their faults still reach the simulation and
+       sdm_startup still reads int2's schematic.
+     - signoff/pending
+   * - R29
+     - CI had no budget for the chopper: the last run took 2067 s with about 190 CPU minutes, and the change adds
+       about 40 transistors.
+     - serious
+     - sdm_rate is measured on the chopped, drawn modulator, the unchopped offset runs at tt only and the dummies
+       are folded out. A relative tolerance of 1e-3 was studied and refused (doc/reltol.rst). The CPU time rose, and
+       the README records it with the wall time of CI.
+     - sdm_rate, the CI times in the README
