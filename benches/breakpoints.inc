@@ -22,6 +22,13 @@ rbreak7 break7 0 1k
 vbreak8 break8 0 pulse(0 1 {clock_rise+24n} 1n 1n 1n {period})
 rbreak8 break8 0 1k
 
+* Halfway points over the chop edges themselves, 12.5 to 19.5 ns after clk rises. Between points 1 ns apart, an
+* sdm_dc run at ff_cold (vin +0.28 V, sample 1) stopped with 'timestep too small' at 15.6 ns, as a chop phase fell.
+vbreak12 break12 0 pulse(0 1 {clock_rise+12.5n} 1n 1n 1n {period})
+rbreak12 break12 0 1k
+vbreak13 break13 0 pulse(0 1 {clock_rise+16.5n} 1n 1n 1n {period})
+rbreak13 break13 0 1k
+
 * the start of phase 2, 1.5 to 7.5 ns after clk falls, where S4 and the cmfb switches close
 vbreak9 break9 0 pulse(0 1 {clock_rise+period/2+1.5n} 0.5n 0.5n 0.5n {period})
 rbreak9 break9 0 1k

@@ -5,6 +5,8 @@ int1_chop_reltol_1e3: first integrator step, and steps of each sign in each chop
 
 * each reset restores the deck's own reltol, so the chop steps run at 1e-3 as the single step does
 .control
+alterparam cycles = 4
+alterparam long = 1u
 foreach state 1 2
   if $state = 1
     alterparam chopstart = 781.25n

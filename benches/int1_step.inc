@@ -6,6 +6,7 @@
 .include ../spice/int2.spice
 .param period={1/2.56meg}
 .param long=2u
+.param cycles=10
 .param vicm=0
 
 * supplies and references
@@ -19,9 +20,9 @@ rrefn refn_source refn 50
 iibias 0 ibias 10u
 ribias ibias 0 10meg
 
-* ten ordinary cycles, then a long phase 2 for the final value
-vclk clk_ordinary 0 pulse(0 {vdd} {period/2} 0.5n 0.5n {period/2-0.5n} {period} 10)
-vclk_end clk_source clk_ordinary pulse(0 {vdd} {10*period+long} 0.5n 0.5n 1u 2u 1)
+* ordinary cycles, then a long phase 2 for the final value
+vclk clk_ordinary 0 pulse(0 {vdd} {period/2} 0.5n 0.5n {period/2-0.5n} {period} {cycles})
+vclk_end clk_source clk_ordinary pulse(0 {vdd} {cycles*period+long} 0.5n 0.5n 1u 2u 1)
 rclk clk_source clk 50
 
 * chop pin
@@ -34,14 +35,14 @@ rchop chop_source chop 1k
 
 * the dac alternates every cycle, which walks the output between 0 and -0.2 V (sign -1: 0 and +0.2 V) and ends
 * with the step
-vq q_source 0 pulse({vdd*(1-sign)/2} {vdd*(1+sign)/2} {period/2+5n} 0.3n 0.3n {period-0.3n} {2*period} 5)
-vqb qb_source 0 pulse({vdd*(1+sign)/2} {vdd*(1-sign)/2} {period/2+5n} 0.3n 0.3n {period-0.3n} {2*period} 5)
+vq q_source 0 pulse({vdd*(1-sign)/2} {vdd*(1+sign)/2} {period/2+5n} 0.3n 0.3n {period-0.3n} {2*period} {cycles/2})
+vqb qb_source 0 pulse({vdd*(1+sign)/2} {vdd*(1-sign)/2} {period/2+5n} 0.3n 0.3n {period-0.3n} {2*period} {cycles/2})
 rq q_source q 1k
 rqb qb_source qb 1k
 
 * full-scale input of the step's sign sampled in the last phase 1, with its common mode vicm away from vcm
-vinp inp_source 0 pwl(0 {vdd/2+vicm} {9*period+50n} {vdd/2+vicm} {9*period+51n} {vdd/2+vicm+0.2*sign})
-vinn inn_source 0 pwl(0 {vdd/2+vicm} {9*period+50n} {vdd/2+vicm} {9*period+51n} {vdd/2+vicm-0.2*sign})
+vinp inp_source 0 pwl(0 {vdd/2+vicm} {(cycles-1)*period+50n} {vdd/2+vicm} {(cycles-1)*period+51n} {vdd/2+vicm+0.2*sign})
+vinn inn_source 0 pwl(0 {vdd/2+vicm} {(cycles-1)*period+50n} {vdd/2+vicm} {(cycles-1)*period+51n} {vdd/2+vicm-0.2*sign})
 rinp inp_source inp 1k
 rinn inn_source inn 1k
 

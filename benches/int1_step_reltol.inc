@@ -3,7 +3,7 @@
 .param sign=1 chopstart={period}
 
 .save v(clk) v(outp) v(outn) v(xdut.xota.x1p) v(xdut.xota.x1n)
-.tran 0.2n {10*period+long+100n} 0 1n
+.tran 0.2n {cycles*period+long+100n} 0 1n
 
 .control
 run

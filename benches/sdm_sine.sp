@@ -25,6 +25,16 @@ rclk clk_source clk 50
 .param clock_rise={period/2}
 .include breakpoints.inc
 
+* forced points halfway between those of the chop timer, beyond those that breakpoints.inc adds over the edges
+* With chopping on, the run stopped at cycle 501 with 'timestep too small' at the chop edge, 15.6 ns after clk rose,
+* between two of the forced points that lay 1 ns apart there.
+vbreak_sine1 break_sine1 0 pulse(0 1 {clock_rise+8.5n} 1n 1n 1n {period})
+rbreak_sine1 break_sine1 0 1k
+vbreak_sine2 break_sine2 0 pulse(0 1 {clock_rise+20.5n} 1n 1n 1n {period})
+rbreak_sine2 break_sine2 0 1k
+vbreak_sine3 break_sine3 0 pulse(0 1 {clock_rise+24.5n} 1n 1n 1n {period})
+rbreak_sine3 break_sine3 0 1k
+
 * chopping on
 vchop chop_source 0 {vdd}
 rchop chop_source chop 1k
