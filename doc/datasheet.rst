@@ -15,6 +15,9 @@ of 0.5, and the 1-bit DAC feeds both::
 
 Full scale is Vref = 0.4 V differential. The ones density of the stream for a DC input x is (1 + x/0.4)/2.
 
+The amplifier of the first integrator, OTA1, is chopped at half the sampling rate, so its offset and flicker noise
+are moved to fs/2 and the heart-sound band from 20 to 500 Hz is left with the thermal noise of the loop.
+
 Pins
 ----
 
@@ -25,6 +28,7 @@ pin      direction description
 ======== ========= ==============================================================================
 vdd, vss supply    1.08 to 1.32 V
 clk      in        2.56 MHz, 50 % duty, phase 1 follows clk high
+chop     in        high chops OTA1 every cycle, low holds it straight, sampled as phase 1 starts
 ibias    in        10 uA into the pin, held at an NMOS gate-source voltage
 refp     in        vcm + 0.2 V
 refn     in        vcm - 0.2 V
@@ -65,6 +69,42 @@ input                        through 1 kOhm or less a side
 The four corners of sign-off are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, passives worst case), ss_hot
 (1.08 V, 85 C, passives worst case) and ff_cold (1.32 V, -20 C, passives best case).
 
+The chopped first integrator
+----------------------------
+
+OTA1 carries two choppers. The input chopper (four NMOS switches, 3u/0.13u) sits between the virtual grounds and
+the gates of the input pair, and the output chopper (four NMOS switches, 4u/0.5u) between the first-stage drains
+and the gates of the second stage. The Miller network, the second stage and both common-mode loops lie outside
+the chopped section, so the output never changes sign. The pair's offset and flicker noise, and those of the
+first-stage loads, reach the integrator's input multiplied by the chop sign, a square wave at fs/2, and leave the
+signal band.
+
+clkgen makes the two chop phases chp (straight) and chn (crossed) from a divide-by-2. The chop pin is taken by a
+latch in phase 2 and held from the start of phase 1, and its next state is chop and not the present one, so the
+chopper changes state in every cycle while chop is high and returns to the straight state once chop is low. A
+timer charged by a copy of the 2.5 uA that bias sinks from ibc opens the second latch about 12 ns into phase 1.
+The timer capacitor and the supply move that delay in opposite directions, so it spreads little over the corners.
+The two phases do not overlap, and each edge falls while both integrators hold their charge:
+
+=================================================== ================= ===================
+chop timing (CI run, schematic clkgen, int1 load)   worst             limit
+=================================================== ================= ===================
+earliest edge after phase 1 starts (phi1e rising)   12.61 ns, ff_cold 10 ns or more
+latest edge after phase 1 starts                    18.05 ns, ss_cold 20 ns or less
+earliest edge after S4 opens (phi2e falling)        15.31 ns, ff_cold 10 ns or more
+one chop phase falling to the other rising          0.78 ns, ff_cold  0.5 to 5 ns
+=================================================== ================= ===================
+
+A change on the pin acts from the next phase 1. sdm_startup reads the first cycle in which the chop phases
+toggle (3 at tt), and every sdm_dc run counts the judged cycles in which they did not change state (none).
+
+The chop states must give the same integrator coefficient. A difference d between them mixes any input near fs/2
+into the band with (d/2)^2 of its power. int1_step in signoff/int1.toml steps the drawn integrator by +0.4 and
+-0.4 V in each state at reltol 1e-6, takes each state's gain from the difference of its two steps, so that the
+offset drops out, and holds d to 1.8e-4 or less. The extraction gives 2.6e-7 to 4.6e-7 (row chop_leak). With
+chopping on, the first integrator's input offset is a residue of 0.056 mV sigma, against 1.69 mV with the chopper
+held straight (30 mismatch samples at tt, int1 extracted).
+
 Results
 -------
 
@@ -72,26 +112,26 @@ Results
 row                     figure            limit          worst at                       source                       bench
 ======================= ================= ============== ============================== ============================ ==============
 ota1_gain               72.8 dB           60 dB or more  ss_hot                         int1 extracted               ota1_ac
-ota1_pm                 63.7 deg          60 deg or more ff_cold                        int1 extracted               ota1_ac
-ota1_cm_pm              71.6 deg          45 deg or more ss_cold                        int1 extracted               ota1_ac
+ota1_pm                 62.6 deg          60 deg or more ff_cold                        int1 extracted               ota1_ac
+ota1_cm_pm              71.0 deg          45 deg or more ss_cold                        int1 extracted               ota1_ac
 ota2_pm                 69.7 deg          60 deg or more ff_cold                        schematic                    ota2_ac
 ota2_cm_pm              60.5 deg          45 deg or more ss_cold                        schematic                    ota2_ac
-int1_settle             106.0 ns          160 ns or less ss_cold                        int1 extracted               int1_step
-comp_resolve            1.61 ns           8 ns or less   ss_cold                        schematic                    comp
-density_tt              0.0023            0.02 or less   tt                             int1 extracted               sdm_dc
-density                 0.0102            0.02 or less   ss_hot, vin -0.28 V, sample 1  int1 extracted               sdm_dc
-swing1                  0.664 V           0.68 V or less ff_cold, vin +0.28 V, sample 1 int1 extracted               sdm_dc
-swing2                  0.657 V           0.68 V or less ff_cold, vin +0.28 V, sample 1 int1 extracted               sdm_dc
-power                   0.336 mW          1.0 mW or less tt                             int1 extracted               sdm_dc
+int1_settle             119.3 ns          160 ns or less ss_cold                        int1 extracted               int1_step
+comp_resolve            1.62 ns           8 ns or less   ss_cold                        schematic                    comp
+density_tt              0.0016            0.02 or less   tt                             int1 extracted               sdm_dc
+density                 0.0055            0.02 or less   tt, vin -0.28 V, sample 1      int1 extracted               sdm_dc
+swing1                  0.635 V           0.68 V or less ff_cold, vin +0.28 V, sample 2 int1 extracted               sdm_dc
+swing2                  0.571 V           0.68 V or less ff_cold, vin -0.28 V, sample 2 int1 extracted               sdm_dc
+power                   0.340 mW          1.0 mW or less tt                             int1 extracted               sdm_dc
 startup                 16 cycles         20 or less     ss_cold                        int1 extracted               sdm_startup
-density_match           0.0039            0.01 or less   ss_cold, vin +0.28 V           model against int1 extracted model_match
-sndr                    76.49 dB          76 dB or more  ss_hot                         model                        model_sndr
-dynamic_range (stretch) 79.90 dB, missed  84 dB or more  ss_hot                         model                        model_sndr
-sfdr (stretch)          93.37 dB          85 dB or more  ss_hot                         model                        model_sndr
+density_match           0.0039            0.01 or less   tt, vin +0.28 V                model against int1 extracted model_match
+sndr                    80.49 dB          76 dB or more  ss_hot                         model                        model_sndr
+dynamic_range (stretch) 84.99 dB          84 dB or more  ss_hot                         model                        model_sndr
+sfdr (stretch)          96.06 dB          85 dB or more  ss_hot                         model                        model_sndr
 qnoise                  0.585 dB          1 dB or less   tt                             ideal model                  model_ideal
 clip_knee               1.5 full scales   1.3 to 1.8     tt                             ideal model                  model_ideal
-ota1_offset (stretch)   1.51 mV           printed        tt, sigma of 30 samples        int1 extracted               mismatch
-comp_offset (stretch)   7.20 mV           printed        tt, sigma of 30 samples        schematic                    mismatch
+ota1_offset (stretch)   0.056 mV          printed        tt, sigma of 30 samples        int1 extracted               mismatch
+comp_offset (stretch)   8.45 mV           printed        tt, sigma of 30 samples        schematic                    mismatch
 cap_ratio (stretch)     0.028 %           printed        tt, sigma of 30 samples        int1 extracted               mismatch
 decimator_bench         0 failures        0              no corner                      RTL in Icarus                decimator
 decimator_reset         0 unknown outputs 0              no corner                      RTL in Icarus                decimator
@@ -104,19 +144,50 @@ flow_route              0 violations      0              no corner              
 
 Each figure is the worst over the corners that its row names, which are tt, ss_cold, ss_hot and ff_cold unless
 the row is held at tt alone (density_tt, power, the ideal model and the mismatch sigmas), and over vin = +-0.28 V
-and three mismatch samples where the row has them. The decimator's rows sit at one corner: its bench
-has no analog corner, and its flow times its own slow and fast Liberty corners. Any row can be rerun alone with
-``signoff sim signoff/raksigmadelta.toml BENCH --corner CORNER``. The swing margin rows of the project (0.65 V,
-30 mV inside the limits above) are missed at ff_cold and stay open.
+and three mismatch samples where the row has them. The decimator's rows sit at one corner: its bench has no
+analog corner, and its flow times its own slow and fast Liberty corners. Any row can be rerun alone with
+``signoff sim signoff/raksigmadelta.toml BENCH --corner CORNER``.
 
-Each figure comes from one CI run, ``.ci/run`` on a clean clone of commit 003bd52, whose ``make test`` runs
-``signoff run`` on signoff/raksigmadelta.toml and signoff/int1.toml. Its verdicts were SIGNOFF OPEN for
-raksigmadelta, with every failing item on the pending list, and SIGNOFF PASS for int1. The release bars (``signoff
-run signoff/raksigmadelta.toml --release`` on the same clone) ended with SIGNOFF FAIL, because a release allows
-nothing open and three items are: the rows swing1_margin and swing2_margin and the listed miss of the fault
-cmfb2_references_swapped. "int1 extracted" means that the first integrator is simulated from Magic's extraction of
-its layout (fingers folded) and every other cell from its schematic. "model" means the Python model in model/ with
-parameters from block simulations that the same bench made at the same corner, with int1 extracted.
+The project's own rows:
+
+======================= ================= ============== ============================== ============================ ==============
+row                     figure            limit          worst at                       source                       bench
+======================= ================= ============== ============================== ============================ ==============
+sndr_margin             80.49 dB          79 dB or more  ss_hot                         model                        model_sndr
+heart_noise             3.34 uV           4 uV or less   ss_hot                         model                        model_sndr
+ota1_offset_chopped     0.056 mV          0.15 mV or les tt, sigma of 30 samples        int1 extracted               mismatch
+ota1_offset_unchopped   1.69 mV           printed        tt, sigma of 30 samples        int1 extracted               mismatch
+chop_every_cycle        0 cycles missed   0              every sdm_dc run               int1 extracted               sdm_dc
+chop_leak               4.6e-7            1.8e-4 or less ss_cold                        int1 extracted               int1_step
+wiring_asymmetry        1.54 %            3 % or less    no corner                      int1 extraction              symmetry
+swing1_margin           0.635 V           0.65 V or less ff_cold, vin +0.28 V, sample 2 int1 extracted               sdm_dc
+swing2_margin           0.571 V           0.65 V or less ff_cold, vin -0.28 V, sample 2 int1 extracted               sdm_dc
+ota1_gain_icm           71.6 dB           60 dB or more  ss_hot, vcm + 50 mV            int1 extracted               ota1_ac
+ota1_pm_icm             62.5 deg          60 deg or more ff_cold, vcm - 50 mV           int1 extracted               ota1_ac
+int1_settle_icm         119.4 ns          160 ns or less ss_cold, vcm + 50 mV           int1 extracted               int1_step
+ota1_break              8 terminals moved exactly 8      every corner                   int1 extracted               ota1_ac
+clock_nonoverlap        1.54 ns           1 to 5 ns      ff_cold                        schematic, int1 as the load  clkgen
+clock_early             0.85 ns           0.5 ns or more ff_cold                        schematic, int1 as the load  clkgen
+clock_edge              0.84 ns           1 ns or less   ss_hot                         schematic, int1 as the load  clkgen
+clock_phase2            189.5 ns          185 ns or more ss_cold                        schematic, int1 as the load  clkgen
+clock_chop_start        12.61 ns          10 ns or more  ff_cold                        schematic, int1 as the load  clkgen
+clock_chop_end          18.05 ns          20 ns or less  ss_cold                        schematic, int1 as the load  clkgen
+clock_chop_after_s4     15.31 ns          10 ns or more  ff_cold                        schematic, int1 as the load  clkgen
+clock_chop_gap          0.78 ns           0.5 to 5 ns    ff_cold                        schematic, int1 as the load  clkgen
+comp_hysteresis         0.0008 mV         -0.3 to 0.3 mV ss_cold                        schematic                    comp
+======================= ================= ============== ============================== ============================ ==============
+
+chop_leak and wiring_asymmetry are rows of signoff/int1.toml, which holds int1_settle, the amplifier rows and
+ota1_break on the extraction of int1 alone as well, with the same figures. The amplifier rows take the lowest
+margin of four held states, both chop states in both phases. The swing rows hold the continuous peak of each
+integrator output, the settled states of the same run peak at 0.609 V (V1) and 0.536 V (V2), and the phase-start
+transients add about 25 and 35 mV.
+
+Every figure comes from one run, ``make test`` on a clean checkout of commit {RUN}, which runs ``signoff run`` on
+signoff/raksigmadelta.toml and signoff/int1.toml side by side. "int1 extracted" means that the first integrator is
+simulated from Magic's extraction of its layout (fingers folded) and every other cell from its schematic. "model"
+means the Python model in model/ with parameters from block simulations that the same bench made at the same
+corner, with int1 extracted.
 
 The model
 ---------
@@ -133,28 +204,110 @@ of the paper:
   phase 2 (time constant from the 10 % and 0.1 % error crossings, slew rate from the steepest slope), over a
   190 ns transfer. The second integrator settles completely in the model, since no bench measures its step.
 * The comparator decides on V2 with the offset and the hysteresis of its trip points, taken from a staircase of
-  20 mV steps across +-410 mV after the comparator's resolve tests. This resolution is coarse for the
-  comparator itself, whose hysteresis the comp bench resolves to 0.025 mV, but 50 mV of hysteresis cost the model
-  only 1.3 dB of SNDR at tt.
+  20 mV steps across +-410 mV after the comparator's resolve tests.
 * kT/C noise of both sampling capacitors, both phases and both sides (4 kT/Cs per sample), is added at the input
   of each integrator at the corner's temperature.
-* OTA1 noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in
-  transient. The .noise spectrum at the virtual grounds of the held phase-2 integrator, from 100 Hz to 1 GHz, is
-  taken as sampled onto Ci1 each cycle: its part above 10 kHz aliases as white noise and its in-band part stays
-  in band. Noise below 100 Hz is left out, where the held extraction shows leakage doublets.
+* OTA1's noise is a seeded sequence with the spectrum of the held phase-2 integrator's virtual-ground noise, in
+  which only OTA1's own devices are summed from ngspice's per-device .noise (the switches' noise is the kT/C term).
+  The spectrum is integrated over all frequencies with a weight of one: its part above fs/2 folds in as white
+  noise and the part below keeps its shape, flicker included. Below the lowest point of the analysis (100 Hz) it
+  is extended by a K/f fit over the lowest decade. tests/test_device_noise.py holds the recipe to a single-pole
+  loop with a white source, whose sampled power must be S (pi/2) f_cl within 5 %.
+* With chopping on, OTA1's noise and offset are multiplied by the chop sign. The offset is three sigma of
+  ota1_offset_unchopped (4.53 mV, from the first release's mismatch run), and the two states' coefficients are
+  a (1 + d/2) and a (1 - d/2) with d at the limit of chop_leak, 1.8e-4.
 
-SNDR, SNR and SFDR come from model/sinefit.py. It fits a sine with DC and harmonics up to the ninth to the
-bitstream, weighted by a Hann window, and sums the residual's Hann periodogram up to 10 kHz. Its tests hold its own
-error on second-order shaped noise to about -0.06 dB. Every model figure is a mean over the 32 start phases of
+These noise figures are estimates, because ngspice has no periodic noise analysis and its devices are silent in
+transient. SNDR, SNR and SFDR come from model/sinefit.py. It fits a sine with DC and harmonics up to the ninth to
+the bitstream, weighted by a Hann window, and sums the residual's Hann periodogram up to 10 kHz. Its tests hold its
+own error on second-order shaped noise to about -0.06 dB. Every model figure is a mean over the 32 start phases of
 tests/cases/start_phases.txt, 2^18 samples each. The dynamic range follows AES17: the noise under a -60 dBFS tone
 against a full-scale sine (0.08 V^2).
+
+Noise
+-----
+
+The input-referred noise of the model by its source, at tt, in uV rms:
+
+======================================= ============== ============== ============== ===============
+source                                  10 kHz band,   10 kHz band,   heart band,    heart band,
+                                        first release  this release   first release  this release
+======================================= ============== ============== ============== ===============
+OTA1, straight                          20.5           26.1           not printed    17.2
+OTA1, chopped                           none           11.0           none           2.42
+kT/C of Cs1                             9.28           9.28           2.04           2.04
+quantization at -3 dBFS, ideal loop     10.2           10.2           not printed    not printed
+all, with the tone removed (-3 dBFS)    not printed    18.0           not printed    3.17
+======================================= ============== ============== ============== ===============
+
+The first release's OTA1 figure came from the earlier estimate, which took 100 Hz to 10 kHz as white noise and left
+out what lies below 100 Hz. The straight figures of this release come from the same spectrum as the chopped ones,
+without the chop sign, from 20 Hz up. The 10 kHz band counts from 20 Hz for the device terms, since K/f has no
+integral down to DC. The quantization term is the ideal loop's noise at -3 dBFS, 5.3 dB above the formula of
+model_ideal (see Curves). The totals are the model's in-band noise under the -3 dBFS tone (noise_peak_v2 and
+heart_noise_uv of model_sndr at tt). Chopping leaves OTA1 11.0 uV in band. That is well above the plan's 2.3 uV,
+because the chopper moves the flicker noise to fs/2 but leaves the amplifier's wideband noise, which folds into
+the band as the integrator samples it (129 uV rms sampled in all at tt). The heart band is left with 2.4 uV of
+OTA1 against 2.0 uV of kT/C.
+
+At the four corners (model_sndr, same run):
+
+======= ============= ============= ============ ============= ===============
+corner  OTA1 chopped  OTA1 straight kT/C         heart band    SNDR, DR
+======= ============= ============= ============ ============= ===============
+tt      11.0 uV       26.1 uV       9.28 uV      3.17 uV       80.79, 85.53 dB
+ss_cold 10.2 uV       24.7 uV       8.52 uV      2.95 uV       81.25, 86.20 dB
+ss_hot  11.6 uV       29.0 uV       10.14 uV     3.34 uV       80.49, 84.99 dB
+ff_cold 10.6 uV       23.5 uV       8.52 uV      3.00 uV       81.10, 85.97 dB
+======= ============= ============= ============ ============= ===============
+
+The heart-sound band
+--------------------
+
+Heart sounds lie between 20 and 500 Hz, where a straight OTA1 would put 17 uV of flicker noise. With chopping on,
+the model reads 2.95 to 3.34 uV rms from 20 to 500 Hz with the tone removed over the four corners (row
+heart_noise, 4 uV or less). Of that, about 2.4 uV is OTA1's folded wideband noise and 2.0 uV the kT/C of Cs1. A
+-3 dBFS sine is 200 mV rms at the input, 96 dB above the heart band's noise at tt.
+
+The decimator
+-------------
+
+The sinc3 decimator by 128 has the response (sin(pi f N / fs) / (N sin(pi f / fs)))^3 with N = 128, which droops
+across the band and leaves the region above 10 kHz aliasing into it at the 20 kHz word rate. Computed from that
+formula:
+
+================ ========== ===================================================
+frequency        droop      note
+================ ========== ===================================================
+500 Hz           0.03 dB    top of the heart band
+1 kHz            0.11 dB
+2 kHz            0.43 dB
+5 kHz            2.74 dB
+10 kHz           11.77 dB   band edge, half the word rate
+================ ========== ===================================================
+
+An 11 kHz tone reads at 9 kHz only 5.2 dB below a real 9 kHz tone, so the words carry no clean information above
+about 5 kHz. Heart and breath sounds below 2 kHz lose under 0.5 dB, and tones from 18 to 22 kHz, which alias onto 0 to 2 kHz,
+are attenuated by 57.7 dB or more. A system that needs the whole 10 kHz band must follow the decimator with a compensating filter at
+a higher word rate or keep the input band-limited.
+
+rtl/sinc3_decimator.sv holds three integrators at the modulator rate in 23-bit wrapping arithmetic, a counter of
+128 clocks, three combs at the word rate and the saturation to 22 bits. Its bench (``python3 -m
+measure.decimator``) feeds it the ideal model's bitstreams for 1 kHz tones at -3 and -1 dBFS, an all-ones and an
+all-zeros stream, and compares every word with the model's own decimation in model/decimator.py. A second
+testbench holds bs unknown through the reset and counts every unknown output bit after it. flow/ takes the
+decimator through the kit's stock OpenROAD flow (ihp-sg13g2, repaired at the slow and fast corners) on a die of
+260 by 260 um, and flow/slack.tcl times the routed design with the flow's extracted parasitics at each corner
+alone, with a 5 % derate on both edges. The flow placed and routed 2109 cells with no router violation. The
+worst setup path at both corners starts at the bs input, whose 20 ns input delay after the rising edge leaves
+about 170 ns to the falling edge, and hold passes by 0.13 ns at the fast corner.
 
 Curves
 ------
 
 .. image:: spectrum.png
 
-The output spectrum of the model at tt for a -3 dBFS 1 kHz tone, one start phase.
+The output spectrum of the model at tt for a -3 dBFS 1 kHz tone, one start phase, with OTA1 chopped.
 
 .. image:: sndr_level.png
 
@@ -166,10 +319,26 @@ Noise and SNDR of the ideal model for a -1 dBFS tone against the level at which 
 architecture study's points.
 
 The three curves are drawn by ``make curves plots``: doc/plots.py reads the runs of ``signoff sim
-benches/curves.toml levels model_sndr model_ideal --corner tt`` under build/curves. The run drawn here, made
-with the code of commit 85ce01e (whose comparator staircase spanned +-205 mV, and the comparator read no
-hysteresis there or now), printed a peak SNDR of 77.46 dB at -1 dBFS (levels), an SNDR of 77.25 dB at -3 dBFS (model_sndr), and a
-quantization noise 0.585 dB above the formula with a clipping knee at 1.5 full scales (model_ideal).
+benches/curves.toml levels model_sndr model_ideal qnoise_levels --corner tt`` under build/curves. The run drawn
+here, made with the code of commit 6a96622 (the chopped integrator, before the forced time points at the start of
+phase 2), printed a peak SNDR of 80.79 dB at -3 dBFS (levels and model_sndr), a quantization noise 0.585 dB above
+the formula and a clipping knee at 1.5 full scales (model_ideal).
+
+The ideal loop's in-band noise against the formula delta^2 pi^4 / (60 OSR^5), over the 32 start phases
+(qnoise_levels, same run):
+
+============ ================= =====================
+level        mean over phases  spread over phases
+============ ================= =====================
+-40 dBFS     +0.54 dB          -2.15 to +1.81 dB
+-20 dBFS     +0.59 dB          -2.95 to +1.91 dB
+-6 dBFS      +3.30 dB          +2.12 to +4.29 dB
+-3 dBFS      +5.32 dB          +3.71 to +6.40 dB
+============ ================= =====================
+
+The row qnoise holds the mean power at -20 dBFS, where a single start phase lies anywhere from 2.95 dB below to
+1.91 dB above the formula. Towards full scale the loop's effective quantizer gain falls and its noise rises, by
+5.3 dB at -3 dBFS.
 
 The ideal model follows the architecture study at 1.2 full scales, where clipping costs 45.0 dB of SNDR against
 the study's 45 dB, and it loses under 1 dB of SNR from 1.5 full scales on, which the row clip_knee holds. Between
@@ -181,45 +350,10 @@ knee measured on SNDR instead of noise would lie at 1.8 full scales.
 
 The drawn first integrator (``make picture``), 174 by 462 um.
 
-The decimator's implementation
-------------------------------
-
-rtl/sinc3_decimator.sv holds three integrators at the modulator rate in 23-bit wrapping arithmetic, a counter of
-128 clocks, three combs at the word rate and the saturation to 22 bits. Its bench (``python3 -m
-measure.decimator``) feeds it the ideal model's bitstreams for 1 kHz tones at -3 and -1 dBFS, an all-ones and an
-all-zeros stream, and compares every word with the model's own decimation in model/decimator.py. A second
-testbench holds bs unknown through the reset and counts every unknown output bit after it. flow/ takes the
-decimator through the kit's stock OpenROAD flow (ihp-sg13g2, repaired at the slow and fast corners) on a die of
-260 by 260 um, and flow/slack.tcl times the routed design with the flow's extracted parasitics at each corner
-alone, with a 5 % derate on both edges. In the CI run the flow placed and routed 2109 cells in 232 s on 8 cores
-with no router violation. The worst setup path at both corners starts at the bs input, whose 20 ns input delay
-after the rising edge leaves about 170 ns to the falling edge, and hold passes by 0.13 ns at the fast corner.
-
 The transistor sine run
 -----------------------
 
-``make sine`` runs the transistor modulator, int1 extracted, for 2,560 cycles at tt with a -3 dBFS tone at 2 kHz
-(two whole periods) through 1 kOhm a side, and the model with the same corner's block parameters on the input
-that the circuit sampled at each cycle, without noise as the transient has none. It is too long for CI. The run
-of this release (``signoff sim benches/sine.toml sine --corner tt --samples 0 --out build/sine``, the code of
-commit 85ce01e, whose comparator staircase spanned +-205 mV; the comparator read no hysteresis there or now)
-took 33.7 CPU minutes in its transient and printed:
-
-=================================================== =====================
-figure                                              value
-=================================================== =====================
-sine-fit amplitude, transistors                     0.28321 V
-sine-fit amplitude, model                           0.28314 V
-input amplitude as sampled                          0.28318 V
-ones density, transistors and model                 0.5 and 0.5
-largest difference of the 17 filled decimated words 0.025 % of full scale
-bits alike                                          67.3 %
-=================================================== =====================
-
-The two bitstreams first differ at cycle 21 and then go their own ways, as two loops with
-slightly different errors must, while the decimated words agree within 0.025 % of full scale. The fit is a
-least-squares sine with an offset, weighted by a Hann window, because the record is too short for the band checks
-of model/sinefit.py.
+{SINE}
 
 What changed at 1.2 V
 ---------------------
@@ -260,21 +394,20 @@ The clipping budget
 Limits and open items
 ---------------------
 
-The rows swing1_margin and swing2_margin, the project's own, hold each integrator 30 mV inside its 0.68 V limit.
-They are missed at ff_cold (0.664 and 0.657 V), where the settled states alone reach 0.634 and 0.618 V and the
-phase-start transients add the rest. The specification's rows swing1 and swing2 are met.
+Every binding row is met in the run above. The specification's row swing1 stands at 0.635 V and the project's
+swing1_margin, 30 mV inside it, is met with 15 mV to spare.
 
-The dynamic range, a stretch goal of 84 dB, is 79.9 dB at ss_hot and 80.7 dB at tt in the model. OTA1's flicker
-noise sets it: the model puts OTA1's input noise at 20.5 uV rms in band at tt and 23.1 uV at ss_hot, four times the
-architecture's budget, and the SNDR row has 0.5 dB of margin at ss_hot for the same reason. Every noise figure of
-the model is an estimate (see The model).
+The rows that the run misses are the project's time budget, which are on the pending list. With the chopped
+integrator a 300-cycle modulator run takes about 1.9 times the CPU time of the first release, because the chop
+edges add an event to every cycle and the chopper's kicks take more Newton iterations to settle. {TIMES}
 
 In the model at ss_cold and vin = -0.28 V, the integrator states peak at 0.617 and 0.591 V where the transistors
-peak at 0.500 and 0.352 V, while the ones densities agree within one decision of 256. At the other corners and
-inputs the peaks agree within 0.12 V.
+peak at 0.564 and 0.424 V, while the ones densities agree within one decision of 256. At the other corners and
+inputs the peaks agree within 0.14 V (model_match).
 
-Two circuit slips are planted for the model. The latch-node precharge of the comparator left out gives the
-comparator 280 to 600 mV of hysteresis and takes the model's SNDR to 47 to 65 dB, which fails the row sndr at
-every corner. The
-references of cmfb2 swapped raise the second integrator's output common mode to about 0.93 V and narrow its swing,
-but the loop tolerates it and the row sndr is still met at every corner, so that fault is a listed miss.
+Three circuit slips are planted for the model. The latch-node precharge of the comparator left out gives the
+comparator hundreds of mV of hysteresis and takes the model's SNDR to 46 to 65 dB, which fails the row sndr at
+every corner. The references of cmfb2 swapped raise the second integrator's output common mode to about 0.93 V
+and narrow its swing, but the loop tolerates it: the SNDR stays between 78.6 and 81.2 dB, so the row sndr is met
+at every corner and that fault is a listed miss. The same slip fails the project's sndr_margin at ff_cold
+(78.61 dB against 79).

@@ -54,6 +54,11 @@ is simulated from Magic's extraction of the drawn layout with its fingers folded
 schematic. The first two commands run without mismatch (sample 0). The third runs the three mismatch samples of the
 density rows, whose seeds are those of CI. The run ended with exit status 2, because runs stopped.
 
+The decks of commit 164c87f ran each chop step after ten cycles with a 2 us phase 2. They came before the
+three-stage chop timer and had none of the forced time points that now lie at the start of phase 2 and halfway
+over the chop edges. The chop steps now start after four cycles and end 1 us into
+the long phase 2, and this study has not been rerun on them.
+
 Resolution
 ----------
 
