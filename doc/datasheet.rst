@@ -87,7 +87,7 @@ The timer capacitor and the supply move that delay in opposite directions, so it
 The two phases do not overlap, and each edge falls while both integrators hold their charge:
 
 =================================================== ================= ===================
-chop timing (CI run, schematic clkgen, int1 load)   worst             limit
+chop timing (schematic clkgen, int1 load)   worst             limit
 =================================================== ================= ===================
 earliest edge after phase 1 starts (phi1e rising)   12.61 ns, ff_cold 10 ns or more
 latest edge after phase 1 starts                    18.05 ns, ss_cold 20 ns or less
@@ -96,51 +96,51 @@ one chop phase falling to the other rising          0.78 ns, ff_cold  0.5 to 5 n
 =================================================== ================= ===================
 
 A change on the pin acts from the next phase 1. sdm_startup reads the first cycle in which the chop phases
-toggle (3 at tt), and every sdm_dc run counts the judged cycles in which they did not change state (none).
+toggle (2 to 4 over the corners), and every sdm_dc run counts the judged cycles in which they did not change state (none).
 
 The chop states must give the same integrator coefficient. A difference d between them mixes any input near fs/2
 into the band with (d/2)^2 of its power. int1_step in signoff/int1.toml steps the drawn integrator by +0.4 and
 -0.4 V in each state at reltol 1e-6, takes each state's gain from the difference of its two steps, so that the
-offset drops out, and holds d to 1.8e-4 or less. The extraction gives 2.6e-7 to 4.6e-7 (row chop_leak). With
+offset drops out, and holds d to 1.8e-4 or less. The extraction gives 2.8e-7 to 5.3e-7 over the four corners (row chop_leak). With
 chopping on, the first integrator's input offset is a residue of 0.056 mV sigma, against 1.69 mV with the chopper
-held straight (30 mismatch samples at tt, int1 extracted).
+held straight (30 mismatch samples at tt, int1 extracted, mismatch bench).
 
 Results
 -------
 
-======================= ================= ============== ============================== ============================ ==============
-row                     figure            limit          worst at                       source                       bench
-======================= ================= ============== ============================== ============================ ==============
-ota1_gain               72.8 dB           60 dB or more  ss_hot                         int1 extracted               ota1_ac
-ota1_pm                 62.6 deg          60 deg or more ff_cold                        int1 extracted               ota1_ac
-ota1_cm_pm              71.0 deg          45 deg or more ss_cold                        int1 extracted               ota1_ac
-ota2_pm                 69.7 deg          60 deg or more ff_cold                        schematic                    ota2_ac
-ota2_cm_pm              60.5 deg          45 deg or more ss_cold                        schematic                    ota2_ac
-int1_settle             119.3 ns          160 ns or less ss_cold                        int1 extracted               int1_step
-comp_resolve            1.62 ns           8 ns or less   ss_cold                        schematic                    comp
-density_tt              0.0016            0.02 or less   tt                             int1 extracted               sdm_dc
-density                 0.0055            0.02 or less   tt, vin -0.28 V, sample 1      int1 extracted               sdm_dc
-swing1                  0.635 V           0.68 V or less ff_cold, vin +0.28 V, sample 2 int1 extracted               sdm_dc
-swing2                  0.571 V           0.68 V or less ff_cold, vin -0.28 V, sample 2 int1 extracted               sdm_dc
-power                   0.340 mW          1.0 mW or less tt                             int1 extracted               sdm_dc
-startup                 16 cycles         20 or less     ss_cold                        int1 extracted               sdm_startup
-density_match           0.0039            0.01 or less   tt, vin +0.28 V                model against int1 extracted model_match
-sndr                    80.49 dB          76 dB or more  ss_hot                         model                        model_sndr
-dynamic_range (stretch) 84.99 dB          84 dB or more  ss_hot                         model                        model_sndr
-sfdr (stretch)          96.06 dB          85 dB or more  ss_hot                         model                        model_sndr
-qnoise                  0.585 dB          1 dB or less   tt                             ideal model                  model_ideal
-clip_knee               1.5 full scales   1.3 to 1.8     tt                             ideal model                  model_ideal
-ota1_offset (stretch)   0.056 mV          printed        tt, sigma of 30 samples        int1 extracted               mismatch
-comp_offset (stretch)   8.45 mV           printed        tt, sigma of 30 samples        schematic                    mismatch
-cap_ratio (stretch)     0.028 %           printed        tt, sigma of 30 samples        int1 extracted               mismatch
-decimator_bench         0 failures        0              no corner                      RTL in Icarus                decimator
-decimator_reset         0 unknown outputs 0              no corner                      RTL in Icarus                decimator
-flow_setup_slow         171.58 ns         0 or more      slow Liberty, 5 % derate       routed layout                decimator_flow
-flow_hold_slow          0.372 ns          0 or more      slow Liberty, 5 % derate       routed layout                decimator_flow
-flow_setup_fast         173.66 ns         0 or more      fast Liberty, 5 % derate       routed layout                decimator_flow
-flow_hold_fast          0.127 ns          0 or more      fast Liberty, 5 % derate       routed layout                decimator_flow
-flow_route              0 violations      0              no corner                      routed layout                decimator_flow
-======================= ================= ============== ============================== ============================ ==============
+======================= ========================= ============== ============================== ============================ ==============
+row                     figure                    limit          worst at                       source                       bench
+======================= ========================= ============== ============================== ============================ ==============
+ota1_gain               72.8 dB                   60 dB or more  ss_hot                         int1 extracted               ota1_ac
+ota1_pm                 62.6 deg                  60 deg or more ff_cold                        int1 extracted               ota1_ac
+ota1_cm_pm              71.0 deg                  45 deg or more ss_cold                        int1 extracted               ota1_ac
+ota2_pm                 69.7 deg                  60 deg or more ff_cold                        schematic                    ota2_ac
+ota2_cm_pm              60.5 deg                  45 deg or more ss_cold                        schematic                    ota2_ac
+int1_settle             119.3 ns                  160 ns or less ss_cold                        int1 extracted               int1_step
+comp_resolve            1.62 ns                   8 ns or less   ss_cold                        schematic                    comp
+density_tt              0.0016, one run stopped   0.02 or less   tt, vin +0.28 V                int1 extracted               sdm_dc
+density                 0.0055, one run stopped   0.02 or less   ss_cold, vin -0.28 V, sample 1 int1 extracted               sdm_dc
+swing1                  0.635 V, two runs stopped 0.68 V or less ff_cold, vin +0.28 V, sample 2 int1 extracted               sdm_dc
+swing2                  0.570 V, two runs stopped 0.68 V or less ff_cold, vin +0.28 V, sample 2 int1 extracted               sdm_dc
+power                   0.340 mW, one run stopped 1.0 mW or less tt, vin +0.28 V                int1 extracted               sdm_dc
+startup                 16 cycles                 20 or less     ss_cold                        int1 extracted               sdm_startup
+density_match           0.0039, two runs stopped  0.01 or less   four runs                      model against int1 extracted model_match
+sndr                    80.47 dB                  76 dB or more  ss_hot                         model                        model_sndr
+dynamic_range (stretch) 84.98 dB                  84 dB or more  ss_hot                         model                        model_sndr
+sfdr (stretch)          96.04 dB                  85 dB or more  ss_hot                         model                        model_sndr
+qnoise                  0.585 dB                  1 dB or less   tt                             ideal model                  model_ideal
+clip_knee               1.5 full scales           1.3 to 1.8     tt                             ideal model                  model_ideal
+ota1_offset (stretch)   0.056 mV                  printed        tt, sigma of 30 samples        int1 extracted               mismatch
+comp_offset (stretch)   8.45 mV                   printed        tt, sigma of 30 samples        schematic                    mismatch
+cap_ratio (stretch)     0.028 %                   printed        tt, sigma of 30 samples        int1 extracted               mismatch
+decimator_bench         0 failures                0              no corner                      RTL in Icarus                decimator
+decimator_reset         0 unknown outputs         0              no corner                      RTL in Icarus                decimator
+flow_setup_slow         171.58 ns                 0 or more      slow Liberty, 5 % derate       routed layout                decimator_flow
+flow_hold_slow          0.372 ns                  0 or more      slow Liberty, 5 % derate       routed layout                decimator_flow
+flow_setup_fast         173.66 ns                 0 or more      fast Liberty, 5 % derate       routed layout                decimator_flow
+flow_hold_fast          0.127 ns                  0 or more      fast Liberty, 5 % derate       routed layout                decimator_flow
+flow_route              0 violations              0              no corner                      routed layout                decimator_flow
+======================= ========================= ============== ============================== ============================ ==============
 
 Each figure is the worst over the corners that its row names, which are tt, ss_cold, ss_hot and ff_cold unless
 the row is held at tt alone (density_tt, power, the ideal model and the mismatch sigmas), and over vin = +-0.28 V
@@ -150,44 +150,49 @@ analog corner, and its flow times its own slow and fast Liberty corners. Any row
 
 The project's own rows:
 
-======================= ================= ============== ============================== ============================ ==============
-row                     figure            limit          worst at                       source                       bench
-======================= ================= ============== ============================== ============================ ==============
-sndr_margin             80.49 dB          79 dB or more  ss_hot                         model                        model_sndr
-heart_noise             3.34 uV           4 uV or less   ss_hot                         model                        model_sndr
-ota1_offset_chopped     0.056 mV          0.15 mV or les tt, sigma of 30 samples        int1 extracted               mismatch
-ota1_offset_unchopped   1.69 mV           printed        tt, sigma of 30 samples        int1 extracted               mismatch
-chop_every_cycle        0 cycles missed   0              every sdm_dc run               int1 extracted               sdm_dc
-chop_leak               4.6e-7            1.8e-4 or less ss_cold                        int1 extracted               int1_step
-wiring_asymmetry        1.54 %            3 % or less    no corner                      int1 extraction              symmetry
-swing1_margin           0.635 V           0.65 V or less ff_cold, vin +0.28 V, sample 2 int1 extracted               sdm_dc
-swing2_margin           0.571 V           0.65 V or less ff_cold, vin -0.28 V, sample 2 int1 extracted               sdm_dc
-ota1_gain_icm           71.6 dB           60 dB or more  ss_hot, vcm + 50 mV            int1 extracted               ota1_ac
-ota1_pm_icm             62.5 deg          60 deg or more ff_cold, vcm - 50 mV           int1 extracted               ota1_ac
-int1_settle_icm         119.4 ns          160 ns or less ss_cold, vcm + 50 mV           int1 extracted               int1_step
-ota1_break              8 terminals moved exactly 8      every corner                   int1 extracted               ota1_ac
-clock_nonoverlap        1.54 ns           1 to 5 ns      ff_cold                        schematic, int1 as the load  clkgen
-clock_early             0.85 ns           0.5 ns or more ff_cold                        schematic, int1 as the load  clkgen
-clock_edge              0.84 ns           1 ns or less   ss_hot                         schematic, int1 as the load  clkgen
-clock_phase2            189.5 ns          185 ns or more ss_cold                        schematic, int1 as the load  clkgen
-clock_chop_start        12.61 ns          10 ns or more  ff_cold                        schematic, int1 as the load  clkgen
-clock_chop_end          18.05 ns          20 ns or less  ss_cold                        schematic, int1 as the load  clkgen
-clock_chop_after_s4     15.31 ns          10 ns or more  ff_cold                        schematic, int1 as the load  clkgen
-clock_chop_gap          0.78 ns           0.5 to 5 ns    ff_cold                        schematic, int1 as the load  clkgen
-comp_hysteresis         0.0008 mV         -0.3 to 0.3 mV ss_cold                        schematic                    comp
-======================= ================= ============== ============================== ============================ ==============
+===================== ========================== =============== ============================== =========================== ==========
+row                   figure                     limit           worst at                       source                      bench
+===================== ========================== =============== ============================== =========================== ==========
+sndr_margin           80.47 dB                   79 dB or more   ss_hot                         model                       model_sndr
+heart_noise           3.35 uV                    4 uV or less    ss_hot                         model                       model_sndr
+ota1_offset_chopped   0.056 mV                   0.15 mV or less tt, sigma of 30 samples        int1 extracted              mismatch
+ota1_offset_unchopped 1.69 mV                    printed         tt, sigma of 30 samples        int1 extracted              mismatch
+chop_every_cycle      0 cycles, two runs stopped 0               every completed run            int1 extracted              sdm_dc
+chop_leak             5.3e-7                     1.8e-4 or less  ff_cold                        int1 extracted              int1_step
+wiring_asymmetry      1.54 %                     3 % or less     no corner                      int1 extraction             symmetry
+swing1_margin         0.635 V, two runs stopped  0.65 V or less  ff_cold, vin +0.28 V, sample 2 int1 extracted              sdm_dc
+swing2_margin         0.570 V, two runs stopped  0.65 V or less  ff_cold, vin +0.28 V, sample 2 int1 extracted              sdm_dc
+ota1_gain_icm         71.6 dB                    60 dB or more   ss_hot, vcm + 50 mV            int1 extracted              ota1_ac
+ota1_pm_icm           62.5 deg                   60 deg or more  ff_cold, vcm - 50 mV           int1 extracted              ota1_ac
+int1_settle_icm       119.4 ns                   160 ns or less  ss_cold, vcm + 50 mV           int1 extracted              int1_step
+ota1_break            8 terminals moved          exactly 8       every corner                   int1 extracted              ota1_ac
+clock_nonoverlap      1.54 ns                    1 to 5 ns       ff_cold                        schematic, int1 as the load clkgen
+clock_early           0.85 ns                    0.5 ns or more  ff_cold                        schematic, int1 as the load clkgen
+clock_edge            0.84 ns                    1 ns or less    ss_hot                         schematic, int1 as the load clkgen
+clock_phase2          189.5 ns                   185 ns or more  ss_cold                        schematic, int1 as the load clkgen
+clock_chop_start      12.61 ns                   10 ns or more   ff_cold                        schematic, int1 as the load clkgen
+clock_chop_end        18.05 ns                   20 ns or less   ss_cold                        schematic, int1 as the load clkgen
+clock_chop_after_s4   15.31 ns                   10 ns or more   ff_cold                        schematic, int1 as the load clkgen
+clock_chop_gap        0.78 ns                    0.5 to 5 ns     ff_cold                        schematic, int1 as the load clkgen
+comp_hysteresis       0.0008 mV                  -0.3 to 0.3 mV  ss_cold                        schematic                   comp
+===================== ========================== =============== ============================== =========================== ==========
 
 chop_leak and wiring_asymmetry are rows of signoff/int1.toml, which holds int1_settle, the amplifier rows and
-ota1_break on the extraction of int1 alone as well, with the same figures. The amplifier rows take the lowest
-margin of four held states, both chop states in both phases. The swing rows hold the continuous peak of each
-integrator output, the settled states of the same run peak at 0.609 V (V1) and 0.536 V (V2), and the phase-start
-transients add about 25 and 35 mV.
+ota1_break on the extraction of int1 alone as well, with the same figures, and ended with SIGNOFF PASS. The
+amplifier rows take the lowest margin of four held states, both chop states in both phases. The swing rows hold
+the continuous peak of each integrator output. In the worst run the settled states peak at 0.609 V (V1) and
+0.536 V (V2), and the phase-start transients add about 25 and 35 mV.
 
-Every figure comes from one run, ``make test`` on a clean checkout of commit {RUN}, which runs ``signoff run`` on
-signoff/raksigmadelta.toml and signoff/int1.toml side by side. "int1 extracted" means that the first integrator is
-simulated from Magic's extraction of its layout (fingers folded) and every other cell from its schematic. "model"
-means the Python model in model/ with parameters from block simulations that the same bench made at the same
-corner, with int1 extracted.
+Every figure comes from one run, ``.ci/run`` on a clean clone of commit e1f04d6, whose ``make test`` runs ``signoff
+run`` on signoff/raksigmadelta.toml and signoff/int1.toml side by side. In that run two of the 26 sdm_dc runs (tt,
+vin -0.28 V, and tt, vin +0.28 V, sample 3) and two of the eight model_match runs (tt and ff_cold, vin -0.28 V)
+stopped with 'timestep too small' as the comparator regenerated, so signoff/raksigmadelta.toml ended with SIGNOFF
+FAIL. The figures of sdm_dc and model_match above are the worst of the runs that completed, and the rows that hold
+them were judged on no value at all in that run. The commits after it force time points 0.25 ns apart over the
+comparator's regeneration (doc/failures/chop-edge-timestep.md), which moves every modulator run, and no run of
+them is recorded here. "int1 extracted" means that the first integrator is simulated from Magic's extraction of
+its layout (fingers folded) and every other cell from its schematic. "model" means the Python model in model/ with
+parameters from block simulations that the same bench made at the same corner, with int1 extracted.
 
 The model
 ---------
@@ -227,7 +232,8 @@ against a full-scale sine (0.08 V^2).
 Noise
 -----
 
-The input-referred noise of the model by its source, at tt, in uV rms:
+The input-referred noise of the model by its source, at tt, in uV rms (model_sndr, in the CI run of commit
+e1f04d6 for this release and of commit 003bd52 for the first):
 
 ======================================= ============== ============== ============== ===============
 source                                  10 kHz band,   10 kHz band,   heart band,    heart band,
@@ -237,7 +243,7 @@ OTA1, straight                          20.5           26.1           not printe
 OTA1, chopped                           none           11.0           none           2.42
 kT/C of Cs1                             9.28           9.28           2.04           2.04
 quantization at -3 dBFS, ideal loop     10.2           10.2           not printed    not printed
-all, with the tone removed (-3 dBFS)    not printed    18.0           not printed    3.17
+all, with the tone removed (-3 dBFS)    not printed    18.1           not printed    3.17
 ======================================= ============== ============== ============== ===============
 
 The first release's OTA1 figure came from the earlier estimate, which took 100 Hz to 10 kHz as white noise and left
@@ -255,17 +261,17 @@ At the four corners (model_sndr, same run):
 ======= ============= ============= ============ ============= ===============
 corner  OTA1 chopped  OTA1 straight kT/C         heart band    SNDR, DR
 ======= ============= ============= ============ ============= ===============
-tt      11.0 uV       26.1 uV       9.28 uV      3.17 uV       80.79, 85.53 dB
-ss_cold 10.2 uV       24.7 uV       8.52 uV      2.95 uV       81.25, 86.20 dB
-ss_hot  11.6 uV       29.0 uV       10.14 uV     3.34 uV       80.49, 84.99 dB
-ff_cold 10.6 uV       23.5 uV       8.52 uV      3.00 uV       81.10, 85.97 dB
+tt      11.0 uV       26.1 uV       9.28 uV      3.17 uV       80.72, 85.52 dB
+ss_cold 10.2 uV       24.7 uV       8.52 uV      2.91 uV       81.25, 86.16 dB
+ss_hot  11.6 uV       29.0 uV       10.14 uV     3.35 uV       80.47, 84.98 dB
+ff_cold 10.6 uV       23.5 uV       8.52 uV      2.97 uV       81.08, 85.98 dB
 ======= ============= ============= ============ ============= ===============
 
 The heart-sound band
 --------------------
 
 Heart sounds lie between 20 and 500 Hz, where a straight OTA1 would put 17 uV of flicker noise. With chopping on,
-the model reads 2.95 to 3.34 uV rms from 20 to 500 Hz with the tone removed over the four corners (row
+the model reads 2.91 to 3.35 uV rms from 20 to 500 Hz with the tone removed over the four corners (row
 heart_noise, 4 uV or less). Of that, about 2.4 uV is OTA1's folded wideband noise and 2.0 uV the kT/C of Cs1. A
 -3 dBFS sine is 200 mV rms at the input, 96 dB above the heart band's noise at tt.
 
@@ -353,7 +359,33 @@ The drawn first integrator (``make picture``), 174 by 462 um.
 The transistor sine run
 -----------------------
 
-{SINE}
+``make sine`` runs the transistor modulator, int1 extracted and chopping on, for 2,560 cycles at tt with a -3 dBFS
+tone at 2 kHz (two whole periods) through 1 kOhm a side, and the model with the same corner's block parameters on
+the input that the circuit sampled at each cycle, without noise as the transient has none and with the chopper's
+offset and d left out. It is too long for CI. Two runs were made on the chopped integrator, and both stopped with
+'timestep too small' (doc/failures/chop-edge-timestep.md): the first at cycle 501 at a chop edge, the second
+(``signoff sim benches/sine.toml sine --corner tt --samples 0``, the sine bench of commit e1f04d6) at cycle 2519
+of 2560 after 199 CPU minutes, 4.3 ns after clk rose. The bench's script prints nothing for a stopped run. The
+figures below were computed from the second run's record by the functions of measure/sine_run.py, called by hand
+on the 2519 cycles that it completed with the tone of the full run, so the amplitude fits cover one period:
+
+=================================================== =====================
+figure                                              value
+=================================================== =====================
+sine-fit amplitude, transistors                     0.28380 V
+sine-fit amplitude, model                           0.28313 V
+input amplitude as sampled                          0.28318 V
+ones density, transistors and model                 0.50060 and 0.50060
+largest difference of the 16 filled decimated words 0.165 % of full scale
+bits alike                                          64.5 %
+=================================================== =====================
+
+The transistor amplitude lies 0.22 % above the sampled input and the model's 0.01 % below it. The decimated words
+differ by up to 0.165 % of full scale, against 0.025 % in the unchopped release's run (commit 85ce01e, 2,560
+cycles, 33.7 CPU minutes, 0.28321 V against 0.28314 V), and the bitstreams differ from the first cycle on. The
+model here holds neither the chopped offset nor the chop-state difference, and the chopper's charge injection is
+absent from it, so the run shows the size of what the model leaves out of the chopped integrator, not a
+measurement of the model's accuracy with chopping. The run has not been repeated to completion.
 
 What changed at 1.2 V
 ---------------------
@@ -394,20 +426,28 @@ The clipping budget
 Limits and open items
 ---------------------
 
-Every binding row is met in the run above. The specification's row swing1 stands at 0.635 V and the project's
-swing1_margin, 30 mV inside it, is met with 15 mV to spare.
+Every binding row met its limit in each run that completed, but four modulator runs of the CI run stopped (see
+Results), so that run ended with SIGNOFF FAIL. Whether the forced time points added after it keep every run going
+is not shown. The specification's row swing1 stands at 0.635 V and the project's swing1_margin, 30 mV inside it,
+was met with 15 mV to spare in the runs that completed.
 
-The rows that the run misses are the project's time budget, which are on the pending list. With the chopped
-integrator a 300-cycle modulator run takes about 1.9 times the CPU time of the first release, because the chop
-edges add an event to every cycle and the chopper's kicks take more Newton iterations to settle. {TIMES}
+The project's time budget is missed, and it is on the pending list. With the chopped integrator a 300-cycle
+modulator run takes about twice the CPU time of the first release, because the chop
+edges add an event to every cycle and the chopper's kicks take more Newton iterations to settle. The CI run of commit e1f04d6 took 80.7 minutes for ``make test`` on 8 cores and 514 CPU minutes in all, of which
+246 went to the 26 sdm_dc runs (7.4 to 12.1 minutes each). Against the 30 minutes that CI aims at, this is missed,
+and on a machine with 2 cores the runs would take over 4 hours, past CI's limit of 120 minutes. A 300-cycle run
+projects to 11.0 CPU minutes at tt in sdm_rate against the 5 that the project aims at. Both stand on the pending
+list. The reltol study (doc/reltol.rst) refused reltol 1e-3, because runs stopped and the swings, the second
+coefficient and the comparator's decisions moved.
 
 In the model at ss_cold and vin = -0.28 V, the integrator states peak at 0.617 and 0.591 V where the transistors
-peak at 0.564 and 0.424 V, while the ones densities agree within one decision of 256. At the other corners and
+peak at 0.564 and 0.443 V, while the ones densities agree within one decision of 256. At the other corners and
 inputs the peaks agree within 0.14 V (model_match).
 
-Three circuit slips are planted for the model. The latch-node precharge of the comparator left out gives the
+Two circuit slips are planted for the model. The latch-node precharge of the comparator left out gives the
 comparator hundreds of mV of hysteresis and takes the model's SNDR to 46 to 65 dB, which fails the row sndr at
 every corner. The references of cmfb2 swapped raise the second integrator's output common mode to about 0.93 V
-and narrow its swing, but the loop tolerates it: the SNDR stays between 78.6 and 81.2 dB, so the row sndr is met
-at every corner and that fault is a listed miss. The same slip fails the project's sndr_margin at ff_cold
-(78.61 dB against 79).
+and narrow its swing, but the loop tolerates it: the SNDR stays between 78.63 and 81.20 dB, so the row sndr is met
+at every corner and that fault is a listed miss. Planted against the project's sndr_margin as well, the same slip
+failed that row at ff_cold (78.63 dB against 79) in the CI run of commit e1f04d6. That second entry was taken out
+afterwards to save CI time, so no planted case guards sndr_margin now.
