@@ -246,12 +246,13 @@ quantization at -3 dBFS, ideal loop     10.2           10.2           not printe
 all, with the tone removed (-3 dBFS)    not printed    18.1           not printed    3.17
 ======================================= ============== ============== ============== ===============
 
-The first release's OTA1 figure came from the earlier estimate, which took 100 Hz to 10 kHz as white noise and left
-out what lies below 100 Hz. The straight figures of this release come from the same spectrum as the chopped ones,
+The first release printed only its OTA1 figure, from the earlier estimate, which took 100 Hz to 10 kHz as white
+noise and left out what lies below 100 Hz. Its kT/C and quantization terms follow from the same formula and the
+same ideal loop as this release's. The straight figures of this release come from the same spectrum as the chopped ones,
 without the chop sign, from 20 Hz up. The 10 kHz band counts from 20 Hz for the device terms, since K/f has no
 integral down to DC. The quantization term is the ideal loop's noise at -3 dBFS, 5.3 dB above the formula of
-model_ideal (see Curves). The totals are the model's in-band noise under the -3 dBFS tone (noise_peak_v2 and
-heart_noise_uv of model_sndr at tt). Chopping leaves OTA1 11.0 uV in band. That is well above the plan's 2.3 uV,
+model_ideal, from the qnoise_levels run under Curves. The totals are the model's in-band noise under the -3 dBFS tone (noise_peak_v2 and
+heart_noise_uv of model_sndr at tt). Chopping leaves OTA1 11.0 uV in band. That is well above the 2.3 uV that the architecture budgeted,
 because the chopper moves the flicker noise to fs/2 but leaves the amplifier's wideband noise, which folds into
 the band as the integrator samples it (129 uV rms sampled in all at tt). The heart band is left with 2.4 uV of
 OTA1 against 2.0 uV of kT/C.
