@@ -10,16 +10,6 @@ rbreak2 break2 0 1k
 vbreak3 break3 0 pulse(0 1 {clock_rise+5.5n} 0.5n 0.5n 0.5n {period})
 rbreak3 break3 0 1k
 
-* Points in between, 0.25 ns apart from 1.5 to 7 ns, over the comparator's regeneration. With the chopper running,
-* sdm_dc and model_match runs of one CI run and the sine run stopped with 'timestep too small' 3.3 to 4.3 ns after
-* clk rose (tt and ff_cold), between the points 0.5 ns apart, as the comparator regenerated.
-vbreak16 break16 0 pulse(0 1 {clock_rise+1.75n} 0.5n 0.5n 0.5n {period})
-rbreak16 break16 0 1k
-vbreak14 break14 0 pulse(0 1 {clock_rise+3.75n} 0.5n 0.5n 0.5n {period})
-rbreak14 break14 0 1k
-vbreak15 break15 0 pulse(0 1 {clock_rise+5.75n} 0.5n 0.5n 0.5n {period})
-rbreak15 break15 0 1k
-
 * the chop timer and the chop edges, 8 to 27 ns after clk rises over the corners, every 1 ns
 vbreak4 break4 0 pulse(0 1 {clock_rise+8n} 1n 1n 1n {period})
 rbreak4 break4 0 1k

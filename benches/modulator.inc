@@ -27,6 +27,7 @@ vclk clk_source 0 pulse(0 {vdd} {period/2} 0.5n 0.5n {period/2-0.5n} {period})
 rclk clk_source clk 50
 .param clock_rise={period/2}
 .include breakpoints.inc
+.include regeneration_points.inc
 
 * chopping on
 vchop chop_source 0 {vdd}

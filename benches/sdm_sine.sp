@@ -24,6 +24,7 @@ vclk clk_source 0 pulse(0 {vdd} {period/2} 0.5n 0.5n {period/2-0.5n} {period})
 rclk clk_source clk 50
 .param clock_rise={period/2}
 .include breakpoints.inc
+.include regeneration_points.inc
 
 * forced points halfway between those of the chop timer, beyond those that breakpoints.inc adds over the edges
 * With chopping on, the run stopped at cycle 501 with 'timestep too small' at the chop edge, 15.6 ns after clk rose,

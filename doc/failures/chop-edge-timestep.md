@@ -19,3 +19,9 @@ to 7 ns after clk rises. In sdm_rate at tt, points from 3.5 to 7 ns changed the 
 iterations of 30 cycles from 49,242 to 47,553. No CI run of this last change had completed when it was committed, so whether every
 modulator run now completes is not shown. The stops are rare, about one in 4,000 cycles with chopping on, and
 none was seen in the unchopped release's runs once the 0.5 ns points were in.
+
+In the CI run of that change every sdm_dc run completed, but the comp bench at tt failed its own measurement: its
+staircase of 0.025 mV steps read one decision away from the trip points, which the bench refuses. The denser
+points had moved the comparator's answer near its trip point by a numerical amount of that size. They now sit in
+benches/regeneration_points.inc, which only the long modulator runs (modulator.inc, the sine bench) include, and
+the block benches keep the points of breakpoints.inc with which they passed.
