@@ -26,7 +26,7 @@ signoff: extracted
 clean:
 	rm -rf build
 
-CROSSINGS := tt,ss_cold,ss_hot,ff_cold,ff_hot_low,ss_fast_passives,ff_slow_passives
+CROSSINGS := tt,ss_cold,ss_hot,ff_cold,ff_hot_low,ss_fast_passives,ff_slow_passives,ff_hot_1v32,ff_hot_1v08
 JOBS ?= $(shell nproc)
 
 # shortest bench of each block at the four corners and at the crossings of the ranges, outside CI

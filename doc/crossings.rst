@@ -3,21 +3,23 @@ Corner crossings
 
 CI signs the modulator off at four corners (tt, ss_cold, ss_hot and ff_cold). The specification's ranges of
 supply (1.08 to 1.32 V), temperature (-20 to 85 C), process and passives allow further combinations, and the
-shortest bench of each block is run at three of them as well. These runs are not part of CI. The configuration
+shortest bench of each block is run at five of them as well. These runs are not part of CI. The configuration
 benches/crossings.toml includes signoff/raksigmadelta.toml, so every bench and row is the one that CI runs, and
-adds the three corners below. The target::
+adds the five corners below. The target::
 
     make crossings
 
 runs::
 
     signoff sim benches/crossings.toml ota1_ac ota2_ac int1_step comp clkgen sdm_startup bias_dc \
-        --corner tt,ss_cold,ss_hot,ff_cold,ff_hot_low,ss_fast_passives,ff_slow_passives \
+        --corner tt,ss_cold,ss_hot,ff_cold,ff_hot_low,ss_fast_passives,ff_slow_passives,ff_hot_1v32,ff_hot_1v08 \
         --samples 0 -j 8 --out build/crossings
 
-and the tables below hold the figures that this command printed. The rows with an input common-mode sweep
-(vicm at -50 and +50 mV) run it at every corner. Each run's deck and log stay under build/crossings/spec/, and
-build/crossings/spec/values.csv holds every judged figure.
+and the tables below hold the figures that it printed. The OTA1 tables come from the same command with ota1_ac
+alone, run on the chopped integrator with its present Miller network at all nine corners. Every other table comes
+from the whole target on the first release at the first seven corners, and has not been rerun since. The rows with
+an input common-mode sweep (vicm at -50 and +50 mV) run it at every corner. Each run's deck and log stay under
+build/crossings/spec/, and build/crossings/spec/values.csv holds every judged figure.
 
 The first integrator int1 is simulated from its extraction (the drawn layout, extracted by Magic, its fingers
 folded), as in CI, wherever a bench holds it: ota1_ac, int1_step, clkgen and sdm_startup. Every other cell, and
@@ -37,9 +39,12 @@ ff_cold            ff      1.32 V -20 C bcs
 ff_hot_low         ff      1.08 V 85 C  typical
 ss_fast_passives   ss      1.08 V -20 C bcs
 ff_slow_passives   ff      1.32 V -20 C wcs
+ff_hot_1v32        ff      1.32 V 85 C  bcs
+ff_hot_1v08        ff      1.08 V 85 C  bcs
 ================== ======= ====== ===== ========================
 
-The first four are the CI corners. The temperature of each crossing is chosen as follows.
+The first four are the CI corners, and signoff/int1.toml holds the drawn first integrator to its rows at the last
+two as well. The temperature of each crossing is chosen as follows.
 
 ff_hot_low (85 C)
    Thresholds fall with temperature, so the fast process at 85 C has the lowest thresholds of the ranges, while
@@ -57,6 +62,11 @@ ff_slow_passives (-20 C)
    The fast process at -20 C and 1.32 V has the highest mobility and gate drive of the ranges, so the
    transistors are at their fastest. Wcs passives give the longest RC delays and the largest compensation,
    sampling and sense capacitors, which is the reverse of ss_fast_passives.
+
+ff_hot_1v32 and ff_hot_1v08 (85 C)
+   Fast transistors at 85 C with their own best-case passives, at both ends of the supply. The Miller capacitor,
+   its resistor and the loads are at their smallest while the second pole of OTA1 is at its lowest, so OTA1's
+   phase margin is least there.
 
 Limits
 ------
@@ -86,31 +96,38 @@ the reader.
 Results
 -------
 
-Every figure meets its limit at all seven corners, with and without the input common-mode offsets, and no block
-stops working at a crossing. No case is therefore kept as a new row.
+In the first release's run every figure met its limit at all seven corners, with and without the input
+common-mode offsets, and no block stopped working at a crossing. On the chopped integrator with its first Miller
+network (Cc 1.2 pF, Rz 5.8 kOhm), ota1_ac read pm_deg 58.72 deg at ff_hot_1v08 and 58.79 deg at ff_hot_1v32
+(doc/failures/ota1-phase-margin-hot.md). Both corners were kept in signoff/int1.toml, and the Miller network is now
+Cc 1.4 pF with Rz 4.75 kOhm.
 
-The crossings set the worst value of three rows: the phase margin of OTA1 (ota1_pm 62.4 deg and ota1_pm_icm
-62.3 deg at ff_hot_low) and its DC gain (ota1_gain 72.2 dB at ff_hot_low). The smallest margin to a limit is that
-of ota1_pm at ff_hot_low (2.4 deg). OTA1 drives a 1 pF load across its outputs, which holds the integrator swing
-near its settled states, and the extracted output wiring adds to it, so its margin sits below that of OTA2. The
-gain of OTA2, which has no row, is lowest at ff_hot_low (67.7 dB).
+With it, the crossings set the worst value of every OTA1 row but one: ota1_pm 63.0 deg, ota1_pm_icm 62.8 deg,
+ota1_gain 71.8 dB and ota1_gain_icm 70.4 dB, all at ff_hot_1v08. ota1_cm_pm is lowest at ff_slow_passives
+(70.5 deg). The smallest margin to a limit is that of ota1_pm_icm at ff_hot_1v08 (2.8 deg). OTA1 drives a 1 pF
+load across its outputs, which holds the integrator swing near its settled states, and the extracted output wiring
+adds to it, so its margin sits below that of OTA2. The gain of OTA2, which has no row, is lowest at ff_hot_low
+(67.7 dB) in the first release's run.
 
 OTA1 (ota1_ac)
 ~~~~~~~~~~~~~~
 
-Loop gains with each phase held, vicm = 0, on the extraction of int1. pm_deg is the lower of the two phases,
-stage1_v is the first-stage output level, and current_ua the supply current of the whole first integrator.
+Loop gains with each phase and chop state held, vicm = 0, on the extraction of int1. pm_deg is the lowest of the
+four held states, pm_p1_deg and pm_p2_deg the lower of the two chop states in each phase, stage1_v the first-stage
+output level, and current_ua the supply current of the whole first integrator.
 
 ================== ======= ======= ========= ========= ========= ======== ==========
 Corner             gain_db pm_deg  cm_pm_deg pm_p1_deg pm_p2_deg stage1_v current_ua
 ================== ======= ======= ========= ========= ========= ======== ==========
-tt                 75.4    65.4    77.0      65.4      71.3      0.396    236.0
-ss_cold            75.1    71.5    71.6      71.5      76.8      0.444    225.6
-ss_hot             72.8    66.2    79.3      66.2      71.6      0.424    231.3
-ff_cold            77.1    63.7    74.6      63.7      70.3      0.366    241.0
-ff_hot_low         72.2    62.4    82.9      62.4      68.6      0.343    238.8
-ss_fast_passives   74.4    64.9    71.3      64.9      70.8      0.445    225.7
-ff_slow_passives   77.9    69.9    74.8      69.9      76.4      0.366    241.0
+tt                 75.3    69.7    74.2      69.7      75.1      0.396    236.1
+ss_cold            75.2    74.9    70.9      74.9      80.2      0.444    225.7
+ss_hot             72.8    69.9    78.8      69.9      74.9      0.424    231.3
+ff_cold            77.1    68.2    70.8      68.2      74.3      0.366    241.2
+ff_hot_low         72.1    66.5    80.4      66.5      72.2      0.343    238.8
+ss_fast_passives   74.4    67.9    71.3      67.9      73.7      0.445    225.8
+ff_slow_passives   77.9    74.7    70.5      74.7      80.8      0.366    241.2
+ff_hot_1v32        74.4    63.2    80.0      63.2      69.3      0.345    244.4
+ff_hot_1v08        71.8    63.0    80.9      63.0      69.2      0.343    238.8
 ================== ======= ======= ========= ========= ========= ======== ==========
 
 With the input common mode at vcm - 50 mV and vcm + 50 mV:
@@ -118,13 +135,15 @@ With the input common mode at vcm - 50 mV and vcm + 50 mV:
 ================== ================ ================ =============== ===============
 Corner             gain_db (-50 mV) gain_db (+50 mV) pm_deg (-50 mV) pm_deg (+50 mV)
 ================== ================ ================ =============== ===============
-tt                 76.0             74.6             65.3            65.5
-ss_cold            75.8             74.3             71.4            71.6
-ss_hot             73.6             71.7             66.1            66.4
-ff_cold            77.7             76.5             63.6            63.8
-ff_hot_low         73.0             70.9             62.3            62.6
-ss_fast_passives   75.0             73.5             64.8            65.0
-ff_slow_passives   78.5             77.2             69.8            70.0
+tt                 75.9             74.5             69.5            69.8
+ss_cold            75.8             74.3             74.6            75.2
+ss_hot             73.5             71.6             69.7            70.1
+ff_cold            77.6             76.4             68.1            68.3
+ff_hot_low         73.0             70.8             66.3            66.7
+ss_fast_passives   75.0             73.5             67.5            68.1
+ff_slow_passives   78.4             77.1             74.5            74.8
+ff_hot_1v32        75.0             73.7             63.1            63.3
+ff_hot_1v08        72.6             70.5             62.8            63.2
 ================== ================ ================ =============== ===============
 
 OTA2 (ota2_ac)

@@ -67,7 +67,9 @@ input                        through 1 kOhm or less a side
 ============================ ======================================
 
 The four corners of sign-off are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, passives worst case), ss_hot
-(1.08 V, 85 C, passives worst case) and ff_cold (1.32 V, -20 C, passives best case).
+(1.08 V, 85 C, passives worst case) and ff_cold (1.32 V, -20 C, passives best case). The drawn first integrator
+is signed off at two more, fast transistors at 85 C with best-case passives at 1.32 V (ff_hot_1v32) and 1.08 V
+(ff_hot_1v08), where OTA1's phase margin is least.
 
 The chopped first integrator
 ----------------------------
@@ -355,7 +357,7 @@ knee measured on SNDR instead of noise would lie at 1.8 full scales.
 
 .. image:: int1_layout.png
 
-The drawn first integrator (``make picture``), 174 by 462 um.
+The drawn first integrator (``make picture``), 174 by 464 um.
 
 The transistor sine run
 -----------------------

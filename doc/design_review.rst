@@ -245,3 +245,8 @@ first integrator.
        are folded out. A relative tolerance of 1e-3 was studied and refused (doc/reltol.rst). The CPU time rose, and
        the README records it with the wall time of CI.
      - sdm_rate, the CI times in the README
+   * - R30
+     - OTA1's phase margin was 58.7 deg with fast transistors at 85 C and best-case passives, outside CI's corners.
+     - moderate
+     - Cc 1.4 pF and Rz 4.75 kOhm give 63.0 deg there.
+     - ota1_pm at ff_hot_1v32 and ff_hot_1v08 (signoff/int1.toml)

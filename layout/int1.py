@@ -37,8 +37,8 @@ CMFB_PMOS = (1.0, 0.5)
 # R1 keeps the 1600 um of the schematic: 32 stripes of 49.3 um and 31 bends of the model's 0.727 um each
 R1_BENDS = 31
 R1_STRIPE = 49.3
-RZ = (1.0, 22)
-CC_SIDE = 28.25
+RZ = (1.0, 18)
+CC_SIDE = 30.5
 CL_SIDE = 25.8
 BALANCE_SIDE = 22.2
 UNIT = 12.86

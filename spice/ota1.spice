@@ -49,10 +49,10 @@ XM6p outp cmc vdd vdd sg13_lv_pmos w=200u l=1u ng=10 $ 100 uA at the diode densi
 XM6n outn cmc vdd vdd sg13_lv_pmos w=200u l=1u ng=10
 
 * miller compensation
-XRzp x1p zp vss rppd w=1u l=22u $ 5.8 kOhm, near the peak of the phase 1 margin on the extraction, 1.3 deg above 4.6 kOhm at ff_cold
-XRzn x1n zn vss rppd w=1u l=22u
-XCcp zp outp cap_cmim w=28.25u l=28.25u $ 1.2 pF
-XCcn zn outn cap_cmim w=28.25u l=28.25u
+XRzp x1p zp vss rppd w=1u l=18u $ 4.75 kOhm, a longer one adds margin at ff and 85 C but slows settling and costs margin at ss_cold
+XRzn x1n zn vss rppd w=1u l=18u
+XCcp zp outp cap_cmim w=30.5u l=30.5u $ 1.4 pF, sized for 60 deg at ff, 85 C and bcs, where the second pole is lowest
+XCcn zn outn cap_cmim w=30.5u l=30.5u
 
 * output load
 * At the start of each phase a capacitor charge lands on the outputs (cs1 through the virtual grounds in phase 2,

@@ -149,7 +149,7 @@ first release (doc/crossings.rst, `make crossings`), and has not been rerun on t
 ![int1](doc/int1_layout.png)
 
 layout/int1.py draws int1 with the kit's PCells (`make layout`, build/layout/int1.gds). The cell is 174 by
-462 um, 80,550 um2. A column of metal3 routing tracks, the spine, runs down its middle, and every cell is drawn in
+464 um, 80,942 um2. A column of metal3 routing tracks, the spine, runs down its middle, and every cell is drawn in
 two halves mirrored about it, the p nets on the left and their n twins in mirror positions on the right. Cs1 and
 Ci1 of both sides share a 6 by 6 common-centroid array of 250 fF units inside a ring of dummy units at the top,
 with the switches of sc1 below it and the row of pins below them. Under the pins follow the two choppers, the
@@ -171,7 +171,7 @@ Activ and GatPoly nofill layers keep the kit's fill off the array and the virtua
 nofill layers are not used, since Magic reads them as obstructions and loses the wiring capacitance beneath them.
 
 The layout holds 105 transistor fingers, 16 of them dummies. `make extracted` folds the fingers back into 42
-devices for simulation and drops the dummies, keeping all 414 wiring capacitors (1,905 fF) that Magic found. The
+devices for simulation and drops the dummies, keeping all 414 wiring capacitors (1,912 fF) that Magic found. The
 bench symmetry sums that capacitance on each net of every twin pair (x1, the outputs, a3, a5, z, the virtual
 grounds, d1 and the pair's gates), and the row wiring_asymmetry holds the largest difference to 3 % of the pair's
 mean. The extraction reaches 1.5 %, on the pair's gates. DRC (the kit's KLayout deck) finds no error and LVS
