@@ -43,8 +43,8 @@ ff_hot_1v32        ff      1.32 V 85 C  bcs
 ff_hot_1v08        ff      1.08 V 85 C  bcs
 ================== ======= ====== ===== ========================
 
-The first four are the CI corners, and signoff/int1.toml holds the drawn first integrator to its rows at the last
-two as well. The temperature of each crossing is chosen as follows.
+The first four are the CI corners. signoff/int1.toml also holds OTA1's gain and phase margin to their limits at
+the last two (rows ota1_gain_hot and ota1_pm_hot, ff_cold taken to 85 C at both supplies). The temperature of each crossing is chosen as follows.
 
 ff_hot_low (85 C)
    Thresholds fall with temperature, so the fast process at 85 C has the lowest thresholds of the ranges, while
@@ -99,8 +99,8 @@ Results
 In the first release's run every figure met its limit at all seven corners, with and without the input
 common-mode offsets, and no block stopped working at a crossing. On the chopped integrator with its first Miller
 network (Cc 1.2 pF, Rz 5.8 kOhm), ota1_ac read pm_deg 58.72 deg at ff_hot_1v08 and 58.79 deg at ff_hot_1v32
-(doc/failures/ota1-phase-margin-hot.md). Both corners were kept in signoff/int1.toml, and the Miller network is now
-Cc 1.4 pF with Rz 4.75 kOhm.
+(doc/failures/ota1-phase-margin-hot.md). Both cases were kept as the rows ota1_gain_hot and ota1_pm_hot of
+signoff/int1.toml, and the Miller network is now Cc 1.4 pF with Rz 4.75 kOhm.
 
 With it, the crossings set the worst value of every OTA1 row but one: ota1_pm 63.0 deg, ota1_pm_icm 62.8 deg,
 ota1_gain 71.8 dB and ota1_gain_icm 70.4 dB, all at ff_hot_1v08. ota1_cm_pm is lowest at ff_slow_passives

@@ -67,9 +67,9 @@ input                        through 1 kOhm or less a side
 ============================ ======================================
 
 The four corners of sign-off are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, passives worst case), ss_hot
-(1.08 V, 85 C, passives worst case) and ff_cold (1.32 V, -20 C, passives best case). The drawn first integrator
-is signed off at two more, fast transistors at 85 C with best-case passives at 1.32 V (ff_hot_1v32) and 1.08 V
-(ff_hot_1v08), where OTA1's phase margin is least.
+(1.08 V, 85 C, passives worst case) and ff_cold (1.32 V, -20 C, passives best case). OTA1's gain and phase margin in
+the drawn first integrator are also held at ff_cold taken to 85 C at 1.08 and 1.32 V (rows ota1_gain_hot and
+ota1_pm_hot), where its phase margin is least.
 
 The chopped first integrator
 ----------------------------
@@ -103,46 +103,46 @@ toggle (2 to 4 over the corners), and every sdm_dc run counts the judged cycles 
 The chop states must give the same integrator coefficient. A difference d between them mixes any input near fs/2
 into the band with (d/2)^2 of its power. int1_step in signoff/int1.toml steps the drawn integrator by +0.4 and
 -0.4 V in each state at reltol 1e-6, takes each state's gain from the difference of its two steps, so that the
-offset drops out, and holds d to 1.8e-4 or less. The extraction gives 2.8e-7 to 5.3e-7 over the four corners (row chop_leak). With
-chopping on, the first integrator's input offset is a residue of 0.056 mV sigma, against 1.69 mV with the chopper
+offset drops out, and holds d to 1.8e-4 or less. The extraction gives 2.6e-8 to 4.6e-7 over the four corners (row chop_leak). With
+chopping on, the first integrator's input offset is a residue of 0.056 mV sigma, against 2.03 mV with the chopper
 held straight (30 mismatch samples at tt, int1 extracted, mismatch bench).
 
 Results
 -------
 
-======================= ========================= ============== ============================== ============================ ==============
-row                     figure                    limit          worst at                       source                       bench
-======================= ========================= ============== ============================== ============================ ==============
-ota1_gain               72.8 dB                   60 dB or more  ss_hot                         int1 extracted               ota1_ac
-ota1_pm                 62.6 deg                  60 deg or more ff_cold                        int1 extracted               ota1_ac
-ota1_cm_pm              71.0 deg                  45 deg or more ss_cold                        int1 extracted               ota1_ac
-ota2_pm                 69.7 deg                  60 deg or more ff_cold                        schematic                    ota2_ac
-ota2_cm_pm              60.5 deg                  45 deg or more ss_cold                        schematic                    ota2_ac
-int1_settle             119.3 ns                  160 ns or less ss_cold                        int1 extracted               int1_step
-comp_resolve            1.62 ns                   8 ns or less   ss_cold                        schematic                    comp
-density_tt              0.0016, one run stopped   0.02 or less   tt, vin +0.28 V                int1 extracted               sdm_dc
-density                 0.0055, one run stopped   0.02 or less   ss_cold, vin -0.28 V, sample 1 int1 extracted               sdm_dc
-swing1                  0.635 V, two runs stopped 0.68 V or less ff_cold, vin +0.28 V, sample 2 int1 extracted               sdm_dc
-swing2                  0.570 V, two runs stopped 0.68 V or less ff_cold, vin +0.28 V, sample 2 int1 extracted               sdm_dc
-power                   0.340 mW, one run stopped 1.0 mW or less tt, vin +0.28 V                int1 extracted               sdm_dc
-startup                 16 cycles                 20 or less     ss_cold                        int1 extracted               sdm_startup
-density_match           0.0039, two runs stopped  0.01 or less   four runs                      model against int1 extracted model_match
-sndr                    80.47 dB                  76 dB or more  ss_hot                         model                        model_sndr
-dynamic_range (stretch) 84.98 dB                  84 dB or more  ss_hot                         model                        model_sndr
-sfdr (stretch)          96.04 dB                  85 dB or more  ss_hot                         model                        model_sndr
-qnoise                  0.585 dB                  1 dB or less   tt                             ideal model                  model_ideal
-clip_knee               1.5 full scales           1.3 to 1.8     tt                             ideal model                  model_ideal
-ota1_offset (stretch)   0.056 mV                  printed        tt, sigma of 30 samples        int1 extracted               mismatch
-comp_offset (stretch)   8.45 mV                   printed        tt, sigma of 30 samples        schematic                    mismatch
-cap_ratio (stretch)     0.028 %                   printed        tt, sigma of 30 samples        int1 extracted               mismatch
-decimator_bench         0 failures                0              no corner                      RTL in Icarus                decimator
-decimator_reset         0 unknown outputs         0              no corner                      RTL in Icarus                decimator
-flow_setup_slow         171.58 ns                 0 or more      slow Liberty, 5 % derate       routed layout                decimator_flow
-flow_hold_slow          0.372 ns                  0 or more      slow Liberty, 5 % derate       routed layout                decimator_flow
-flow_setup_fast         173.66 ns                 0 or more      fast Liberty, 5 % derate       routed layout                decimator_flow
-flow_hold_fast          0.127 ns                  0 or more      fast Liberty, 5 % derate       routed layout                decimator_flow
-flow_route              0 violations              0              no corner                      routed layout                decimator_flow
-======================= ========================= ============== ============================== ============================ ==============
+======================= ================================= ============== ============================= ============================ ==============
+row                     figure                            limit          worst at                      source                       bench
+======================= ================================= ============== ============================= ============================ ==============
+ota1_gain               72.8 dB                           60 dB or more  ss_hot                        int1 extracted               ota1_ac
+ota1_pm                 68.2 deg                          60 deg or more ff_cold                       int1 extracted               ota1_ac
+ota1_cm_pm              70.8 deg                          45 deg or more ff_cold                       int1 extracted               ota1_ac
+ota2_pm                 69.7 deg                          60 deg or more ff_cold                       schematic                    ota2_ac
+ota2_cm_pm              60.5 deg                          45 deg or more ss_cold                       schematic                    ota2_ac
+int1_settle             132.0 ns                          160 ns or less ss_cold                       int1 extracted               int1_step
+comp_resolve            1.62 ns                           8 ns or less   ss_cold                       schematic                    comp
+density_tt              not measured, both runs timed out 0.02 or less   tt                            int1 extracted               sdm_dc
+density                 0.0055, four runs timed out       0.02 or less   tt, vin -0.28 V, sample 1     int1 extracted               sdm_dc
+swing1                  0.639 V, four runs timed out      0.68 V or less ss_hot, vin -0.28 V, sample 1 int1 extracted               sdm_dc
+swing2                  0.613 V, four runs timed out      0.68 V or less ss_hot, vin -0.28 V, sample 1 int1 extracted               sdm_dc
+power                   not measured, both runs timed out 1.0 mW or less tt                            int1 extracted               sdm_dc
+startup                 16 cycles                         20 or less     ss_cold                       int1 extracted               sdm_startup
+density_match           0.0078, one run timed out         0.01 or less   tt, vin -0.28 V               model against int1 extracted model_match
+sndr                    80.58 dB                          76 dB or more  ss_hot                        model                        model_sndr
+dynamic_range (stretch) 85.23 dB                          84 dB or more  ss_hot                        model                        model_sndr
+sfdr (stretch)          95.97 dB                          85 dB or more  ss_hot                        model                        model_sndr
+qnoise                  0.585 dB                          1 dB or less   tt                            ideal model                  model_ideal
+clip_knee               1.5 full scales                   1.3 to 1.8     tt                            ideal model                  model_ideal
+ota1_offset (stretch)   0.056 mV                          printed        tt, sigma of 30 samples       int1 extracted               mismatch
+comp_offset (stretch)   8.45 mV                           printed        tt, sigma of 30 samples       schematic                    mismatch
+cap_ratio (stretch)     0.023 %                           printed        tt, sigma of 30 samples       int1 extracted               mismatch
+decimator_bench         0 failures                        0              no corner                     RTL in Icarus                decimator
+decimator_reset         0 unknown outputs                 0              no corner                     RTL in Icarus                decimator
+flow_setup_slow         171.58 ns                         0 or more      slow Liberty, 5 % derate      routed layout                decimator_flow
+flow_hold_slow          0.372 ns                          0 or more      slow Liberty, 5 % derate      routed layout                decimator_flow
+flow_setup_fast         173.66 ns                         0 or more      fast Liberty, 5 % derate      routed layout                decimator_flow
+flow_hold_fast          0.127 ns                          0 or more      fast Liberty, 5 % derate      routed layout                decimator_flow
+flow_route              0 violations                      0              no corner                     routed layout                decimator_flow
+======================= ================================= ============== ============================= ============================ ==============
 
 Each figure is the worst over the corners that its row names, which are tt, ss_cold, ss_hot and ff_cold unless
 the row is held at tt alone (density_tt, power, the ideal model and the mismatch sigmas), and over vin = +-0.28 V
@@ -152,48 +152,54 @@ analog corner, and its flow times its own slow and fast Liberty corners. Any row
 
 The project's own rows:
 
-===================== ========================== =============== ============================== =========================== ==========
-row                   figure                     limit           worst at                       source                      bench
-===================== ========================== =============== ============================== =========================== ==========
-sndr_margin           80.47 dB                   79 dB or more   ss_hot                         model                       model_sndr
-heart_noise           3.35 uV                    4 uV or less    ss_hot                         model                       model_sndr
-ota1_offset_chopped   0.056 mV                   0.15 mV or less tt, sigma of 30 samples        int1 extracted              mismatch
-ota1_offset_unchopped 1.69 mV                    printed         tt, sigma of 30 samples        int1 extracted              mismatch
-chop_every_cycle      0 cycles, two runs stopped 0               every completed run            int1 extracted              sdm_dc
-chop_leak             5.3e-7                     1.8e-4 or less  ff_cold                        int1 extracted              int1_step
-wiring_asymmetry      1.54 %                     3 % or less     no corner                      int1 extraction             symmetry
-swing1_margin         0.635 V, two runs stopped  0.65 V or less  ff_cold, vin +0.28 V, sample 2 int1 extracted              sdm_dc
-swing2_margin         0.570 V, two runs stopped  0.65 V or less  ff_cold, vin +0.28 V, sample 2 int1 extracted              sdm_dc
-ota1_gain_icm         71.6 dB                    60 dB or more   ss_hot, vcm + 50 mV            int1 extracted              ota1_ac
-ota1_pm_icm           62.5 deg                   60 deg or more  ff_cold, vcm - 50 mV           int1 extracted              ota1_ac
-int1_settle_icm       119.4 ns                   160 ns or less  ss_cold, vcm + 50 mV           int1 extracted              int1_step
-ota1_break            8 terminals moved          exactly 8       every corner                   int1 extracted              ota1_ac
-clock_nonoverlap      1.54 ns                    1 to 5 ns       ff_cold                        schematic, int1 as the load clkgen
-clock_early           0.85 ns                    0.5 ns or more  ff_cold                        schematic, int1 as the load clkgen
-clock_edge            0.84 ns                    1 ns or less    ss_hot                         schematic, int1 as the load clkgen
-clock_phase2          189.5 ns                   185 ns or more  ss_cold                        schematic, int1 as the load clkgen
-clock_chop_start      12.61 ns                   10 ns or more   ff_cold                        schematic, int1 as the load clkgen
-clock_chop_end        18.05 ns                   20 ns or less   ss_cold                        schematic, int1 as the load clkgen
-clock_chop_after_s4   15.31 ns                   10 ns or more   ff_cold                        schematic, int1 as the load clkgen
-clock_chop_gap        0.78 ns                    0.5 to 5 ns     ff_cold                        schematic, int1 as the load clkgen
-comp_hysteresis       0.0008 mV                  -0.3 to 0.3 mV  ss_cold                        schematic                   comp
-===================== ========================== =============== ============================== =========================== ==========
+===================== ============================= =============== ============================= =========================== ==========
+row                   figure                        limit           worst at                      source                      bench
+===================== ============================= =============== ============================= =========================== ==========
+sndr_margin           80.58 dB                      79 dB or more   ss_hot                        model                       model_sndr
+heart_noise           3.28 uV                       4 uV or less    ss_hot                        model                       model_sndr
+ota1_offset_chopped   0.056 mV                      0.15 mV or less tt, sigma of 30 samples       int1 extracted              mismatch
+ota1_offset_unchopped 2.03 mV                       printed         tt, sigma of 30 samples       int1 extracted              mismatch
+chop_every_cycle      0 cycles, four runs timed out 0               every completed run           int1 extracted              sdm_dc
+chop_leak             4.6e-7                        1.8e-4 or less  ff_cold                       int1 extracted              int1_step
+wiring_asymmetry      1.54 %                        3 % or less     no corner                     int1 extraction             symmetry
+swing1_margin         0.639 V, four runs timed out  0.65 V or less  ss_hot, vin -0.28 V, sample 1 int1 extracted              sdm_dc
+swing2_margin         0.613 V, four runs timed out  0.65 V or less  ss_hot, vin -0.28 V, sample 1 int1 extracted              sdm_dc
+ota1_gain_icm         71.6 dB                       60 dB or more   ss_hot, vcm + 50 mV           int1 extracted              ota1_ac
+ota1_pm_icm           68.1 deg                      60 deg or more  ff_cold, vcm - 50 mV          int1 extracted              ota1_ac
+int1_settle_icm       132.1 ns                      160 ns or less  ss_cold, vcm + 50 mV          int1 extracted              int1_step
+ota1_break            8 terminals moved             exactly 8       every corner                  int1 extracted              ota1_ac
+ota1_gain_hot         71.75 dB                      60 dB or more   ff, 85 C, 1.08 V, bcs         int1 extracted              ota1_ac
+ota1_pm_hot           63.0 deg                      60 deg or more  ff, 85 C, 1.08 V, bcs         int1 extracted              ota1_ac
+clock_nonoverlap      1.54 ns                       1 to 5 ns       ff_cold                       schematic, int1 as the load clkgen
+clock_early           0.85 ns                       0.5 ns or more  ff_cold                       schematic, int1 as the load clkgen
+clock_edge            0.84 ns                       1 ns or less    ss_hot                        schematic, int1 as the load clkgen
+clock_phase2          189.5 ns                      185 ns or more  ss_cold                       schematic, int1 as the load clkgen
+clock_chop_start      12.61 ns                      10 ns or more   ff_cold                       schematic, int1 as the load clkgen
+clock_chop_end        18.05 ns                      20 ns or less   ss_cold                       schematic, int1 as the load clkgen
+clock_chop_after_s4   15.31 ns                      10 ns or more   ff_cold                       schematic, int1 as the load clkgen
+clock_chop_gap        0.78 ns                       0.5 to 5 ns     ff_cold                       schematic, int1 as the load clkgen
+comp_hysteresis       0.0008 mV                     -0.3 to 0.3 mV  ss_cold                       schematic                   comp
+===================== ============================= =============== ============================= =========================== ==========
 
-chop_leak and wiring_asymmetry are rows of signoff/int1.toml, which holds int1_settle, the amplifier rows and
-ota1_break on the extraction of int1 alone as well, with the same figures, and ended with SIGNOFF PASS. The
-amplifier rows take the lowest margin of four held states, both chop states in both phases. The swing rows hold
-the continuous peak of each integrator output. In the worst run the settled states peak at 0.609 V (V1) and
-0.536 V (V2), and the phase-start transients add about 25 and 35 mV.
+chop_leak, wiring_asymmetry, ota1_gain_hot and ota1_pm_hot are rows of signoff/int1.toml, which holds
+int1_settle, the amplifier rows and ota1_break on the extraction of int1 alone as well, with the same figures, and
+ended with SIGNOFF PASS. ota1_gain_hot and ota1_pm_hot take ff_cold's fast transistors and best-case passives to
+85 C at 1.08 and 1.32 V, where OTA1's second pole is lowest. The amplifier rows take the lowest margin of four
+held states, both chop states in both phases. The swing rows hold the continuous peak of each integrator output.
+In the worst run the settled states peak at 0.617 V (V1) and 0.588 V (V2), and the phase-start transients add
+about 22 and 25 mV.
 
-Every figure comes from one run, ``.ci/run`` on a clean clone of commit e1f04d6, whose ``make test`` runs ``signoff
-run`` on signoff/raksigmadelta.toml and signoff/int1.toml side by side. In that run two of the 26 sdm_dc runs (tt,
-vin -0.28 V, and tt, vin +0.28 V, sample 3) and two of the eight model_match runs (tt and ff_cold, vin -0.28 V)
-stopped with 'timestep too small' as the comparator regenerated, so signoff/raksigmadelta.toml ended with SIGNOFF
-FAIL. The figures of sdm_dc and model_match above are the worst of the runs that completed, and the rows that hold
-them were judged on no value at all in that run. The commits after it force time points 0.25 ns apart over the
-comparator's regeneration (doc/failures/chop-edge-timestep.md), which moves every modulator run, and no run of
-them is recorded here. "int1 extracted" means that the first integrator is simulated from Magic's extraction of
-its layout (fingers folded) and every other cell from its schematic. "model" means the Python model in model/ with
+Every figure comes from one run, ``.ci/run`` on a clean clone of commit 2bf33cb, whose ``make test`` runs ``signoff
+run`` on signoff/raksigmadelta.toml and signoff/int1.toml side by side, except ota1_gain_hot and ota1_pm_hot,
+which come from ``signoff run signoff/int1.toml`` on the code that holds them. In that CI run six of the 26 sdm_dc
+runs (tt at vin -0.28 V, tt at +0.28 V with samples 1 and 2 as well, and ss_cold, sample 3, at both inputs) passed
+their 20-minute time-out, and the model_match run at ff_cold, vin +0.28 V, its 30-minute one, so
+signoff/raksigmadelta.toml ended with SIGNOFF FAIL. The completed sdm_dc runs took 17.0 to 19.8 CPU minutes each
+with eight side by side. The figures of sdm_dc and model_match above are the worst of the runs that completed, and
+the rows that hold them were judged on no value at all in that run. power and density_tt have no figure, since
+both of their runs timed out. The mismatch samples at tt drew 0.328 to 0.340 mW. No run stopped with 'timestep too
+small'. "int1 extracted" means that the first integrator is simulated from Magic's extraction of its layout
+(fingers folded) and every other cell from its schematic. "model" means the Python model in model/ with
 parameters from block simulations that the same bench made at the same corner, with int1 extracted.
 
 The model
@@ -235,17 +241,17 @@ Noise
 -----
 
 The input-referred noise of the model by its source, at tt, in uV rms (model_sndr, in the CI run of commit
-e1f04d6 for this release and of commit 003bd52 for the first):
+2bf33cb for this release and of commit 003bd52 for the first):
 
 ======================================= ============== ============== ============== ===============
 source                                  10 kHz band,   10 kHz band,   heart band,    heart band,
                                         first release  this release   first release  this release
 ======================================= ============== ============== ============== ===============
-OTA1, straight                          20.5           26.1           not printed    17.2
-OTA1, chopped                           none           11.0           none           2.42
+OTA1, straight                          20.5           25.8           not printed    17.2
+OTA1, chopped                           none           10.4           none           2.28
 kT/C of Cs1                             9.28           9.28           2.04           2.04
 quantization at -3 dBFS, ideal loop     10.2           10.2           not printed    not printed
-all, with the tone removed (-3 dBFS)    not printed    18.1           not printed    3.17
+all, with the tone removed (-3 dBFS)    not printed    17.7           not printed    3.05
 ======================================= ============== ============== ============== ===============
 
 The first release printed only its OTA1 figure, from the earlier estimate, which took 100 Hz to 10 kHz as white
@@ -254,9 +260,9 @@ same ideal loop as this release's. The straight figures of this release come fro
 without the chop sign, from 20 Hz up. The 10 kHz band counts from 20 Hz for the device terms, since K/f has no
 integral down to DC. The quantization term is the ideal loop's noise at -3 dBFS, 5.3 dB above the formula of
 model_ideal, from the qnoise_levels run under Curves. The totals are the model's in-band noise under the -3 dBFS tone (noise_peak_v2 and
-heart_noise_uv of model_sndr at tt). Chopping leaves OTA1 11.0 uV in band. That is well above the 2.3 uV that the architecture budgeted,
+heart_noise_uv of model_sndr at tt). Chopping leaves OTA1 10.4 uV in band. That is well above the 2.3 uV that the architecture budgeted,
 because the chopper moves the flicker noise to fs/2 but leaves the amplifier's wideband noise, which folds into
-the band as the integrator samples it (129 uV rms sampled in all at tt). The heart band is left with 2.4 uV of
+the band as the integrator samples it (122 uV rms sampled in all at tt). The heart band is left with 2.3 uV of
 OTA1 against 2.0 uV of kT/C.
 
 At the four corners (model_sndr, same run):
@@ -264,18 +270,18 @@ At the four corners (model_sndr, same run):
 ======= ============= ============= ============ ============= ===============
 corner  OTA1 chopped  OTA1 straight kT/C         heart band    SNDR, DR
 ======= ============= ============= ============ ============= ===============
-tt      11.0 uV       26.1 uV       9.28 uV      3.17 uV       80.72, 85.52 dB
-ss_cold 10.2 uV       24.7 uV       8.52 uV      2.91 uV       81.25, 86.16 dB
-ss_hot  11.6 uV       29.0 uV       10.14 uV     3.35 uV       80.47, 84.98 dB
-ff_cold 10.6 uV       23.5 uV       8.52 uV      2.97 uV       81.08, 85.98 dB
+tt      10.4 uV       25.8 uV       9.28 uV      3.05 uV       80.92, 85.78 dB
+ss_cold 9.6 uV        24.4 uV       8.52 uV      2.82 uV       81.41, 86.45 dB
+ss_hot  11.0 uV       28.8 uV       10.14 uV     3.28 uV       80.58, 85.23 dB
+ff_cold 10.0 uV       23.2 uV       8.52 uV      2.89 uV       81.19, 86.25 dB
 ======= ============= ============= ============ ============= ===============
 
 The heart-sound band
 --------------------
 
 Heart sounds lie between 20 and 500 Hz, where a straight OTA1 would put 17 uV of flicker noise. With chopping on,
-the model reads 2.91 to 3.35 uV rms from 20 to 500 Hz with the tone removed over the four corners (row
-heart_noise, 4 uV or less). Of that, about 2.4 uV is OTA1's folded wideband noise and 2.0 uV the kT/C of Cs1. A
+the model reads 2.82 to 3.28 uV rms from 20 to 500 Hz with the tone removed over the four corners (row
+heart_noise, 4 uV or less). Of that, about 2.3 uV is OTA1's folded wideband noise and 2.0 uV the kT/C of Cs1. A
 -3 dBFS sine is 200 mV rms at the input, 96 dB above the heart band's noise at tt.
 
 The decimator
@@ -429,28 +435,32 @@ The clipping budget
 Limits and open items
 ---------------------
 
-Every binding row met its limit in each run that completed, but four modulator runs of the CI run stopped (see
-Results), so that run ended with SIGNOFF FAIL. Whether the forced time points added after it keep every run going
-is not shown. The specification's row swing1 stands at 0.635 V and the project's swing1_margin, 30 mV inside it,
-was met with 15 mV to spare in the runs that completed.
+Every binding row met its limit in each run that completed, but seven modulator runs of the CI run passed their
+time-outs (see Results), so that run ended with SIGNOFF FAIL, and power has no figure from it. No run stopped with
+'timestep too small'. The specification's row swing1 stands at 0.639 V and the project's swing1_margin, 30 mV
+inside it, was met with 11 mV to spare in the runs that completed. OTA1's phase margin is least with fast
+transistors at 85 C and best-case passives (63.0 deg at 1.08 V, row ota1_pm_hot), 3 deg above the limit, and
+its settling is slowest at ss_cold (132.0 ns against 160).
 
 The project's time budget is missed, and it is on the pending list. With the chopped integrator a 300-cycle
 modulator run takes about twice the CPU time of the first release, because the chop
-edges add an event to every cycle and the chopper's kicks take more Newton iterations to settle. The CI run of commit e1f04d6 took 80.7 minutes for ``make test`` on 8 cores and 514 CPU minutes in all, of which
-246 went to the 26 sdm_dc runs (7.4 to 12.1 minutes each). Against the 30 minutes that CI aims at, this is missed,
-and on a machine with 2 cores the runs would take over 4 hours, past CI's limit of 120 minutes. A 300-cycle run
-projects to 11.0 CPU minutes at tt in sdm_rate against the 5 that the project aims at. Both stand on the pending
+edges add an event to every cycle and the chopper's kicks take more Newton iterations to settle. The CI run of commit 2bf33cb took 138.8 minutes for ``make test`` on 8 cores and
+1,008 CPU minutes in all, of which 373 went to the 20 sdm_dc runs that completed (17.0 to 19.8 minutes each), and
+six more sdm_dc runs passed their 20-minute time-out. This misses the 30 minutes that CI aims at and its limit of
+120 minutes, and on a machine with 2 cores the runs would take about 8 hours. A 300-cycle run projects to 18.9 CPU
+minutes at tt in sdm_rate (alone on the machine, 80.5 s for 30 cycles with the code of commit e1f04d6 and 113.4 s
+with the forced time points over the comparator's regeneration) against the 5 that the project aims at. Both stand on the pending
 list. The reltol study (doc/reltol.rst) refused reltol 1e-3, because runs stopped and the swings, the second
 coefficient and the comparator's decisions moved.
 
 In the model at ss_cold and vin = -0.28 V, the integrator states peak at 0.617 and 0.591 V where the transistors
-peak at 0.564 and 0.443 V, while the ones densities agree within one decision of 256. At the other corners and
-inputs the peaks agree within 0.14 V (model_match).
+peak at 0.536 and 0.369 V, while the ones densities agree within one decision of 256. At the other corners and
+inputs the peaks agree within 0.15 V, and the densities within two decisions (model_match).
 
 Two circuit slips are planted for the model. The latch-node precharge of the comparator left out gives the
 comparator hundreds of mV of hysteresis and takes the model's SNDR to 46 to 65 dB, which fails the row sndr at
 every corner. The references of cmfb2 swapped raise the second integrator's output common mode to about 0.93 V
-and narrow its swing, but the loop tolerates it: the SNDR stays between 78.63 and 81.20 dB, so the row sndr is met
+and narrow its swing, but the loop tolerates it: the SNDR stays between 78.54 and 81.39 dB in the CI run of commit 2bf33cb, so the row sndr is met
 at every corner and that fault is a listed miss. Planted against the project's sndr_margin as well, the same slip
 failed that row at ff_cold (78.63 dB against 79) in the CI run of commit e1f04d6. That second entry was taken out
 afterwards to save CI time, so no planted case guards sndr_margin now.

@@ -249,4 +249,4 @@ first integrator.
      - OTA1's phase margin was 58.7 deg with fast transistors at 85 C and best-case passives, outside CI's corners.
      - moderate
      - Cc 1.4 pF and Rz 4.75 kOhm give 63.0 deg there.
-     - ota1_pm at ff_hot_1v32 and ff_hot_1v08 (signoff/int1.toml)
+     - row ota1_pm_hot (signoff/int1.toml)

@@ -13,7 +13,7 @@ input x is (1 + x/0.4)/2.
     y[n]    = sign(V2[n])              bs = 1 for y = +1
 
 OTA1, the amplifier of the first integrator, is chopped at fs/2, which moves its offset and flicker noise out of
-the band and leaves the heart-sound band from 20 to 500 Hz with 3.4 uV rms of noise or less (model, worst corner).
+the band and leaves the heart-sound band from 20 to 500 Hz with 3.3 uV rms of noise or less (model, worst corner).
 
 Every block is a hand-written SPICE subcircuit on the kit's transistors, resistors and capacitors. The first
 integrator (ota1 with its choppers, cmfb1 and sc1 under their parent int1) is drawn, passes DRC and LVS, and is
@@ -60,42 +60,44 @@ manual.
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` on a clean clone of commit e1f04d6 (`make test`, which runs
+Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 2bf33cb (`make test`, which runs
 `signoff run` on signoff/raksigmadelta.toml and signoff/int1.toml), and is the worst over the corners that its row
 names: tt, ss_cold, ss_hot and ff_cold, or tt alone for density_tt, power, the ideal model and the mismatch sigmas
-(and over vin = +-0.28 V and three mismatch samples where the row has them). The source column says whether the
-figure is the model's, the schematic's or comes with int1 extracted. "int1 extracted" means that the bench
-simulates int1 from Magic's extraction of the layout, with its fingers folded, and every other cell from its
-schematic. Every bench drives chop high. The mismatch figures are sigmas of 30 samples at tt. In that run two of
-the 26 sdm_dc runs and two of the eight model_match runs stopped with 'timestep too small' as the comparator
-regenerated, so signoff/raksigmadelta.toml ended with SIGNOFF FAIL. Their rows show the worst of the runs that
-completed. The later commits add forced time points over the comparator's regeneration
-(doc/failures/chop-edge-timestep.md), and no completed run of them is recorded here.
+(and over vin = +-0.28 V and three mismatch samples where the row has them). The rows ota1_gain_hot and
+ota1_pm_hot come from `signoff run signoff/int1.toml` on the code that follows it, which holds them. The source
+column says whether the figure is the model's, the schematic's or comes with int1 extracted. "int1 extracted"
+means that the bench simulates int1 from Magic's extraction of the layout, with its fingers folded, and every other
+cell from its schematic. Every bench drives chop high. The mismatch figures are sigmas of 30 samples at tt. In that
+run six of the 26 sdm_dc runs (tt at vin -0.28 V, and at +0.28 V with samples 1 and 2 too, and ss_cold sample 3 at
+both inputs) and the model_match run at ff_cold, vin +0.28 V, passed their time-outs of 20 and 30 minutes, so
+signoff/raksigmadelta.toml ended with SIGNOFF FAIL. Their rows show the worst of the runs that completed, and power
+and density_tt, whose runs all timed out, have no figure. Every completed sdm_dc run took 17.0 to 19.8 CPU minutes
+with eight side by side. No run stopped with 'timestep too small'.
 
 | row | figure | limit | worst at | source | bench |
 |---|---|---|---|---|---|
 | ota1_gain | 72.8 dB | 60 dB or more | ss_hot | int1 extracted | ota1_ac |
-| ota1_pm | 62.6 deg | 60 deg or more | ff_cold | int1 extracted | ota1_ac |
-| ota1_cm_pm | 71.0 deg | 45 deg or more | ss_cold | int1 extracted | ota1_ac |
+| ota1_pm | 68.2 deg | 60 deg or more | ff_cold | int1 extracted | ota1_ac |
+| ota1_cm_pm | 70.8 deg | 45 deg or more | ff_cold | int1 extracted | ota1_ac |
 | ota2_pm | 69.7 deg | 60 deg or more | ff_cold | schematic | ota2_ac |
 | ota2_cm_pm | 60.5 deg | 45 deg or more | ss_cold | schematic | ota2_ac |
-| int1_settle | 119.3 ns | 160 ns or less | ss_cold | int1 extracted | int1_step |
+| int1_settle | 132.0 ns | 160 ns or less | ss_cold | int1 extracted | int1_step |
 | comp_resolve | 1.62 ns | 8 ns or less | ss_cold | schematic | comp |
-| density_tt | 0.0016, one run stopped | 0.02 or less | tt, vin +0.28 V | int1 extracted | sdm_dc |
-| density | 0.0055, one run stopped | 0.02 or less | ss_cold, vin -0.28 V, sample 1 | int1 extracted | sdm_dc |
-| swing1 | 0.635 V, two runs stopped | 0.68 V or less | ff_cold, vin +0.28 V, sample 2 | int1 extracted | sdm_dc |
-| swing2 | 0.570 V, two runs stopped | 0.68 V or less | ff_cold, vin +0.28 V, sample 2 | int1 extracted | sdm_dc |
-| power | 0.340 mW, one run stopped | 1.0 mW or less | tt, vin +0.28 V | int1 extracted | sdm_dc |
+| density_tt | not measured, both runs timed out | 0.02 or less | tt | int1 extracted | sdm_dc |
+| density | 0.0055, four runs timed out | 0.02 or less | tt, vin -0.28 V, sample 1 | int1 extracted | sdm_dc |
+| swing1 | 0.639 V, four runs timed out | 0.68 V or less | ss_hot, vin -0.28 V, sample 1 | int1 extracted | sdm_dc |
+| swing2 | 0.613 V, four runs timed out | 0.68 V or less | ss_hot, vin -0.28 V, sample 1 | int1 extracted | sdm_dc |
+| power | not measured, both runs timed out | 1.0 mW or less | tt | int1 extracted | sdm_dc |
 | startup | 16 cycles | 20 or less | ss_cold | int1 extracted | sdm_startup |
-| density_match | 0.0039, two runs stopped | 0.01 or less | four runs | model against int1 extracted | model_match |
-| sndr | 80.47 dB | 76 dB or more | ss_hot | model | model_sndr |
-| dynamic_range (stretch) | 84.98 dB | 84 dB or more | ss_hot | model | model_sndr |
-| sfdr (stretch) | 96.04 dB | 85 dB or more | ss_hot | model | model_sndr |
+| density_match | 0.0078, one run timed out | 0.01 or less | tt, vin -0.28 V | model against int1 extracted | model_match |
+| sndr | 80.58 dB | 76 dB or more | ss_hot | model | model_sndr |
+| dynamic_range (stretch) | 85.23 dB | 84 dB or more | ss_hot | model | model_sndr |
+| sfdr (stretch) | 95.97 dB | 85 dB or more | ss_hot | model | model_sndr |
 | qnoise | 0.585 dB | 1 dB or less | tt | ideal model | model_ideal |
 | clip_knee | 1.5 full scales | 1.3 to 1.8 | tt | ideal model | model_ideal |
 | ota1_offset (stretch) | 0.056 mV | printed | tt, sigma of 30 samples | int1 extracted | mismatch |
 | comp_offset (stretch) | 8.45 mV | printed | tt, sigma of 30 samples | schematic | mismatch |
-| cap_ratio (stretch) | 0.028 % | printed | tt, sigma of 30 samples | int1 extracted | mismatch |
+| cap_ratio (stretch) | 0.023 % | printed | tt, sigma of 30 samples | int1 extracted | mismatch |
 | decimator_bench | 0 failures | 0 | no corner | RTL in Icarus | decimator |
 | decimator_reset | 0 unknown outputs | 0 | no corner | RTL in Icarus | decimator |
 | flow_setup_slow | 171.58 ns | 0 or more | slow Liberty, 5 % derate | routed layout | decimator_flow |
@@ -107,27 +109,29 @@ completed. The later commits add forced time points over the comparator's regene
 "model" means the Python model in model/, whose parameters come from block simulations (amplifier curves, the
 first integrator's step, the comparator's trip points and OTA1's per-device .noise) that the same bench made at
 the same corner with int1 extracted. Its noise figures are estimates, since ngspice has no periodic noise
-analysis. With OTA1 chopped, the model puts OTA1's input noise at 11.0 uV rms in band at tt against 26.1 uV with
-the chopper held straight, and 2.4 uV against 17.2 uV in the heart-sound band. doc/datasheet.rst gives the chop
+analysis. With OTA1 chopped, the model puts OTA1's input noise at 10.4 uV rms in band at tt against 25.8 uV with
+the chopper held straight, and 2.3 uV against 17.2 uV in the heart-sound band. doc/datasheet.rst gives the chop
 mode, the model, the noise by source, the decimator's droop and aliasing, the runs outside CI and the curves.
 
 The project's own rows:
 
 | row | figure | limit | worst at | source | bench |
 |---|---|---|---|---|---|
-| sndr_margin | 80.47 dB | 79 dB or more | ss_hot | model | model_sndr |
-| heart_noise | 3.35 uV | 4 uV or less | ss_hot | model | model_sndr |
+| sndr_margin | 80.58 dB | 79 dB or more | ss_hot | model | model_sndr |
+| heart_noise | 3.28 uV | 4 uV or less | ss_hot | model | model_sndr |
 | ota1_offset_chopped | 0.056 mV | 0.15 mV or less | tt, sigma of 30 samples | int1 extracted | mismatch |
-| ota1_offset_unchopped | 1.69 mV | printed | tt, sigma of 30 samples | int1 extracted | mismatch |
-| chop_every_cycle | 0 cycles, two runs stopped | 0 | every completed run | int1 extracted | sdm_dc |
-| chop_leak | 5.3e-7 | 1.8e-4 or less | ff_cold | int1 extracted | int1_step |
+| ota1_offset_unchopped | 2.03 mV | printed | tt, sigma of 30 samples | int1 extracted | mismatch |
+| chop_every_cycle | 0 cycles, four runs timed out | 0 | every completed run | int1 extracted | sdm_dc |
+| chop_leak | 4.6e-7 | 1.8e-4 or less | ff_cold | int1 extracted | int1_step |
 | wiring_asymmetry | 1.54 % | 3 % or less | no corner | int1 extraction | symmetry |
-| swing1_margin | 0.635 V, two runs stopped | 0.65 V or less | ff_cold, vin +0.28 V, sample 2 | int1 extracted | sdm_dc |
-| swing2_margin | 0.570 V, two runs stopped | 0.65 V or less | ff_cold, vin +0.28 V, sample 2 | int1 extracted | sdm_dc |
+| swing1_margin | 0.639 V, four runs timed out | 0.65 V or less | ss_hot, vin -0.28 V, sample 1 | int1 extracted | sdm_dc |
+| swing2_margin | 0.613 V, four runs timed out | 0.65 V or less | ss_hot, vin -0.28 V, sample 1 | int1 extracted | sdm_dc |
 | ota1_gain_icm | 71.6 dB | 60 dB or more | ss_hot, vcm + 50 mV | int1 extracted | ota1_ac |
-| ota1_pm_icm | 62.5 deg | 60 deg or more | ff_cold, vcm - 50 mV | int1 extracted | ota1_ac |
-| int1_settle_icm | 119.4 ns | 160 ns or less | ss_cold, vcm + 50 mV | int1 extracted | int1_step |
+| ota1_pm_icm | 68.1 deg | 60 deg or more | ff_cold, vcm - 50 mV | int1 extracted | ota1_ac |
+| int1_settle_icm | 132.1 ns | 160 ns or less | ss_cold, vcm + 50 mV | int1 extracted | int1_step |
 | ota1_break | 8 terminals moved | exactly 8 | every corner | int1 extracted | ota1_ac |
+| ota1_gain_hot | 71.75 dB | 60 dB or more | ff, 85 C, 1.08 V, bcs | int1 extracted | ota1_ac |
+| ota1_pm_hot | 63.0 deg | 60 deg or more | ff, 85 C, 1.08 V, bcs | int1 extracted | ota1_ac |
 | clock_nonoverlap | 1.54 ns | 1 to 5 ns | ff_cold | schematic, int1 as the load | clkgen |
 | clock_early | 0.85 ns | 0.5 ns or more | ff_cold | schematic, int1 as the load | clkgen |
 | clock_edge | 0.84 ns | 1 ns or less | ss_hot | schematic, int1 as the load | clkgen |
@@ -139,10 +143,13 @@ The project's own rows:
 | comp_hysteresis | 0.0008 mV | -0.3 to 0.3 mV | ss_cold | schematic | comp |
 
 signoff/int1.toml holds int1_settle, ota1_gain, ota1_pm, ota1_cm_pm, ota1_break, chop_leak and wiring_asymmetry on
-the extraction of int1 alone and ended with SIGNOFF PASS in that run. The amplifier rows take the lowest margin of both chop
-states in both phases. The swing rows hold the continuous peak of each integrator output. The shortest bench of
-each block was also run at three crossings of the supply, temperature and process ranges, outside CI, on the
-first release (doc/crossings.rst, `make crossings`), and has not been rerun on the chopped integrator.
+the extraction of int1 alone, with the same figures, and ota1_gain_hot and ota1_pm_hot as well. These two take
+ff_cold's fast transistors and best-case passives to 85 C at 1.08 and 1.32 V, where the second pole of OTA1 is
+lowest and its phase margin least. That configuration ended with SIGNOFF PASS in both runs. The amplifier rows take
+the lowest margin of both chop states in both phases. The swing rows hold the continuous peak of each integrator
+output. The shortest bench of each block was also run at three crossings of the supply, temperature and process
+ranges, outside CI, on the first release (doc/crossings.rst, `make crossings`). Of these, only ota1_ac has been
+rerun on the chopped integrator, at five crossings, where OTA1 keeps 62.8 deg or more.
 
 ## Layout of the first integrator
 
@@ -196,8 +203,9 @@ picture` redraws doc/int1_layout.png.
 
 The sign-off tool `signoff` is needed for both commands (`signoff help`). It judges every bench against the limits
 copied unchanged from the locked files into signoff/*.limits.toml. Its last line is the verdict, and only SIGNOFF
-PASS is signed off. In the CI run of commit e1f04d6, signoff/int1.toml ended with SIGNOFF PASS and signoff/raksigmadelta.toml
-with SIGNOFF FAIL, because four modulator runs stopped. Besides those, the one item that failed was the listed
+PASS is signed off. In the CI run of commit 2bf33cb, signoff/int1.toml ended with SIGNOFF PASS and
+signoff/raksigmadelta.toml with SIGNOFF FAIL, because seven modulator runs passed their time-outs. Besides those,
+the one item that failed was the listed
 miss of the fault cmfb2_references_swapped, which is on the pending list, signoff/pending, with its reason. `signoff run signoff/raksigmadelta.toml --release` was not run on
 the chopped release, and the pending list says why. A release allows nothing open, so with that listed miss it
 cannot end with SIGNOFF PASS. Python 3 with NumPy runs the measurement
@@ -216,10 +224,14 @@ the project aims at. Run side by side in the same conditions, the first release'
 one 58.0 s before the halfway forced points over the chop edges, which add about 13 % more Newton iterations. The
 new clkgen with its chop divider and the chopper's kicks in every cycle take most of the difference.
 
-The CI run of commit e1f04d6 (`.ci/run` on a clean clone, 8 cores) took 80.7 minutes for `make test` and 514
-CPU minutes (30,751 s user and 118 s system). The 26 sdm_dc runs took 7.4 to 12.1 CPU minutes each, 246 in all,
-while eight ran side by side. That misses the 30 minutes that CI aims at, and a machine with 2 cores would need
-over 4 hours, so both the CI time and the 300-cycle budget stand on the pending list. `.ci/run` prints the wall and
+On the code of commit 2bf33cb, which holds the forced time points 0.25 ns apart over the comparator's
+regeneration, sdm_rate took 113.4 CPU-s at tt alone on the machine (18.9 min for 300 cycles), against 80.5 s for
+the code of commit e1f04d6 on the same machine, and 134.0 s with eight runs sharing it. The CI run of commit
+2bf33cb (`.ci/run` on a clean clone, 8 cores) took 138.8 minutes for `make test` and 1,008 CPU minutes
+(60,230 s user and 244 s system). The 20 sdm_dc runs that completed took 17.0 to 19.8 CPU minutes each, 373 in
+all, while eight ran side by side, and six more passed their 20-minute time-out. That misses both the 30 minutes
+that CI aims at and its limit of 120 minutes, and a machine with 2 cores would need about 8 hours, so both the CI
+time and the 300-cycle budget stand on the pending list. `.ci/run` prints the wall and
 CPU time of `make test`.
 
 ## Files

@@ -32,5 +32,10 @@ margin and costs no current. Cc is now 1.4 pF (30.5 um) and Rz 18 um (4.75 kOhm)
 integrator reads 63.01 deg at ff_hot_1v08 and settles in 131.97 ns at ss_cold (`signoff run signoff/int1.toml`,
 SIGNOFF PASS). With the input common mode at vcm, the margin is 63.0 deg or more at every corner of fast, typical
 and slow transistors with their passives at 1.08 and 1.32 V and -20 and 85 C, and at the crossings of
-doc/crossings.rst, where the input common mode 50 mV low gives 62.8 deg at ff_hot_1v08. Both hot corners now sit
-in signoff/int1.toml.
+doc/crossings.rst, where the input common mode 50 mV low gives 62.8 deg at ff_hot_1v08. signoff/int1.toml holds
+both cases as the rows ota1_gain_hot and ota1_pm_hot.
+
+The two cases first went into signoff/int1.toml as corners of their own, which ran int1_step at both as well. In
+the CI run of commit 2bf33cb those runs shared the machine with the first four sdm_dc runs, and all four passed
+their 20-minute time-out (two later ones did too, on a machine of eight busy runs). The rows now take ff_cold to
+85 C instead and add two ota1_ac runs alone.
