@@ -216,17 +216,16 @@ routed layout. matplotlib is needed only by `make plots`, which installs it.
 
 ## Simulation time
 
-The bench sdm_rate runs 30 cycles of the modulator at each corner and projects a 300-cycle run. On the chopped
-modulator, with int1 extracted and folded, it took 66.3 CPU-s at tt (2.21 s a cycle, 11.0 min for 300 cycles) and
-64.2 to 70.9 s at the other corners (10.7 to 11.8 min), four runs sharing the machine (`signoff sim
-signoff/raksigmadelta.toml sdm_rate -j 4 --samples 0`). A 300-cycle run therefore misses the 5 CPU minutes that
-the project aims at. Run side by side in the same conditions, the first release's deck took 30.7 s and the chopped
-one 58.0 s before the halfway forced points over the chop edges, which add about 13 % more Newton iterations. The
-new clkgen with its chop divider and the chopper's kicks in every cycle take most of the difference.
+The bench sdm_rate runs 30 cycles of the modulator at each corner and projects a 300-cycle run. With int1
+extracted and folded, it took 113.4 CPU-s at tt alone on the machine (3.78 s a cycle, 18.9 min for 300 cycles,
+`signoff sim signoff/raksigmadelta.toml sdm_rate --corner tt --samples 0` on the code of commit 2bf33cb) and
+134.0 s with eight runs sharing it, against the 5 CPU minutes that the project aims at. The code of commit
+e1f04d6, which lacks the forced time points 0.25 ns apart over the comparator's regeneration, took 80.5 s alone
+on the same machine. Run side by side in earlier conditions, the first release's deck took 30.7 s and the chopped
+one 58.0 s, before the halfway forced points over the chop edges, which add about 13 % more Newton iterations. The
+new clkgen with its chop divider and the chopper's kicks in every cycle take most of that difference.
 
-On the code of commit 2bf33cb, which holds the forced time points 0.25 ns apart over the comparator's
-regeneration, sdm_rate took 113.4 CPU-s at tt alone on the machine (18.9 min for 300 cycles), against 80.5 s for
-the code of commit e1f04d6 on the same machine, and 134.0 s with eight runs sharing it. The CI run of commit
+The CI run of commit
 2bf33cb (`.ci/run` on a clean clone, 8 cores) took 138.8 minutes for `make test` and 1,008 CPU minutes
 (60,230 s user and 244 s system). The 20 sdm_dc runs that completed took 17.0 to 19.8 CPU minutes each, 373 in
 all, while eight ran side by side, and six more passed their 20-minute time-out. That misses both the 30 minutes
