@@ -200,7 +200,8 @@ the rows that hold them were judged on no value at all in that run. power and de
 both of their runs timed out. The mismatch samples at tt drew 0.328 to 0.340 mW. No run stopped with 'timestep too
 small'. "int1 extracted" means that the first integrator is simulated from Magic's extraction of its layout
 (fingers folded) and every other cell from its schematic. "model" means the Python model in model/ with
-parameters from block simulations that the same bench made at the same corner, with int1 extracted.
+parameters from block simulations that the model benches of the run made once at each corner, with int1
+extracted, and share.
 
 The model
 ---------

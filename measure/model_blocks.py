@@ -1,4 +1,7 @@
+import fcntl
+import hashlib
 import math
+import pickle
 import re
 from pathlib import Path
 
@@ -40,7 +43,10 @@ SWEEP_V = {1: (20e-3, 20e-6), 2: (30e-3, 50e-6)}
 # comparator whose memory spans hundreds of millivolts is still characterised. The steps fall on odd multiples of
 # 10 mV, so a comparator without offset or memory reads zero. In the model at tt, 50 mV of hysteresis cost
 # 1.3 dB of SNDR (8 start phases).
-WIDE_STAIRCASE = [(r"^\.param span=0\.5125m$", ".param span=410m")]
+# The staircase takes the long runs' charge tolerance of 100 fC, which took a third off its Newton iterations at tt
+# and moved its offset and hysteresis by 1e-4 and 1e-3 mV.
+WIDE_STAIRCASE = [(r"^\.param span=0\.5125m$", ".param span=410m"),
+                  (r"^\.tran 1n \{stop\} 0 4n$", ".option chgtol=1e-13\n.tran 1n {stop} 0 4n")]
 # settling error bands of the step, for the time constant
 BANDS = (0.1, 0.001)
 # The .noise sweep starts where the held extraction is free of leakage doublets (see benches/ota1_ac.sp), and
@@ -279,6 +285,48 @@ def trip_points(columns):
     up = trip(inputs[: top + 1], decided[: top + 1], 0)
     down = trip(inputs[top:], decided[top:], 1)
     return {"offset_mv": (up + down) / 2 * 1e3, "hysteresis_mv": (up - down) * 1e3}
+
+
+def block_key(header, netlist, kelvin):
+    """What the block runs of a corner depend on: the corner's header, less the DC input that no block deck reads,
+    the netlist of the cells and the temperature, each without its comment lines."""
+    digest = hashlib.sha256()
+    for path in (header, netlist):
+        try:
+            text = Path(path).read_text(errors="replace")
+        except OSError as error:
+            raise MeasureError(f"{path} can't be read: {error}") from None
+        digest.update(re.sub(r"(?m)^(\*.*|\.param vin=\S+)\n?", "", text).encode())
+    digest.update(repr(float(kelvin)).encode())
+    return digest.hexdigest()[:20]
+
+
+def shared_blocks(root, where, make=None):
+    """blocks() of the corner, made once for the model benches of one sign-off run. Each bench's run folder lies
+    two levels under the run's spec folder, which holds the records. The first bench to take a record's lock makes
+    the block runs in its own folder, and the others wait for it and read the record."""
+    make = make or blocks
+    folder = Path(where["folder"])
+    store = folder.parent.parent / "blocks"
+    store.mkdir(parents=True, exist_ok=True)
+    key = block_key(where["header"], where["netlist"], where["kelvin"])
+    record = store / f"{key}.pickle"
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if record.is_file():
+            try:
+                made = pickle.loads(record.read_bytes())
+                origin = (store / f"{key}.folder").read_text()
+            except (OSError, pickle.UnpicklingError, EOFError, ValueError) as error:
+                raise MeasureError(f"the block record {record} can't be read: {error}") from None
+            (folder / "blocks_from.txt").write_text(f"block runs of this corner made in {origin}\n")
+            return made
+        made = make(root, folder, where["header"], where["netlist"], where["kelvin"])
+        (store / f"{key}.folder").write_text(str(folder))
+        part = record.with_suffix(".part")
+        part.write_bytes(pickle.dumps(made))
+        part.replace(record)
+        return made
 
 
 def blocks(root, folder, header, netlist, kelvin):

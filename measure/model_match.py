@@ -6,7 +6,7 @@ import numpy as np
 
 from model.modulator import simulate as model_bits
 from . import modulator
-from .model_blocks import blocks, corner, deck, environment, simulate
+from .model_blocks import corner, deck, environment, shared_blocks, simulate
 from .waveform import MeasureError, read, report
 
 CYCLES = 300
@@ -36,8 +36,14 @@ def model(parameters, vin):
 
 
 def measure(root, where, vin):
-    parameters, figures = blocks(root, where["folder"], where["header"], where["netlist"], where["kelvin"])
-    circuit = transistors(root, where["folder"], where["header"], where["netlist"], vin)
+    # The two inputs of a corner start side by side. The negative one runs its transistors first, so that it finds
+    # the corner's block runs made by the other instead of waiting for them.
+    if vin < 0:
+        circuit = transistors(root, where["folder"], where["header"], where["netlist"], vin)
+        parameters, figures = shared_blocks(root, where)
+    else:
+        parameters, figures = shared_blocks(root, where)
+        circuit = transistors(root, where["folder"], where["header"], where["netlist"], vin)
     predicted = model(parameters, vin)
     figures.update(predicted)
     figures["density"] = circuit["density"]

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from model import modulator, sinefit
-from .model_blocks import blocks, corner
+from .model_blocks import corner, shared_blocks
 from .model_ideal import BAND_HZ, LENGTH, PHASES, TONE_HZ, amplitude, read_phases
 from .waveform import MeasureError, report
 
@@ -80,7 +80,7 @@ def device_noise(noise, length=LENGTH):
 
 
 def measure(root, where):
-    parameters, result = blocks(root, where["folder"], where["header"], where["netlist"], where["kelvin"])
+    parameters, result = shared_blocks(root, where)
     result.update(device_noise(parameters[3]))
     result.update(figures(parameters, read_phases(root / PHASES), folder=where["folder"]))
     return result

@@ -6,7 +6,7 @@ import numpy as np
 
 import synthetic
 from measure.loopbreak import Device
-from measure.model_blocks import deck, expand, ota1_spectrum, static_curve, step_response, trip
+from measure.model_blocks import deck, expand, ota1_spectrum, shared_blocks, static_curve, step_response, trip
 from measure.waveform import MeasureError
 
 DEVICES = [
@@ -139,3 +139,64 @@ class DeckTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class SharedBlocksTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.spec = Path(self.folder.name) / "spec"
+        self.made = []
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def where(self, bench, point, header="* tt\n.temp 27\n", netlist="* cells\nr1 a b 1k\n", kelvin=300.15):
+        folder = self.spec / bench / point
+        folder.mkdir(parents=True)
+        (folder / "header.spice").write_text(header)
+        (folder / "cells.spice").write_text(netlist)
+        return {"folder": folder, "header": str(folder / "header.spice"), "netlist": str(folder / "cells.spice"),
+                "kelvin": kelvin}
+
+    def make(self, root, folder, header, netlist, kelvin):
+        self.made.append(Path(folder).name)
+        return (len(self.made), Path(netlist).read_text()), {"kelvin": kelvin}
+
+    def test_made_once_for_both_inputs_and_the_sndr_bench(self):
+        first = shared_blocks(None, self.where("model_match", "tt_vin_0.28", header="* tt vin=0.28\n.param vin=0.28\n"), self.make)
+        second = shared_blocks(None, self.where("model_match", "tt_vin_-0.28", header="* tt vin=-0.28\n.param vin=-0.28\n"), self.make)
+        third = shared_blocks(None, self.where("model_sndr", "tt", header="* tt\n", netlist="* sndr\nr1 a b 1k\n"), self.make)
+        self.assertEqual(self.made, ["tt_vin_0.28"])
+        self.assertEqual(first, second)
+        self.assertEqual(first, third)
+        told = (self.spec / "model_sndr/tt/blocks_from.txt").read_text()
+        self.assertIn("tt_vin_0.28", told)
+
+    def test_other_corner_netlist_or_temperature_makes_its_own(self):
+        shared_blocks(None, self.where("model_sndr", "tt"), self.make)
+        shared_blocks(None, self.where("model_sndr", "ss_cold", header="* ss_cold\n.temp -20\n"), self.make)
+        shared_blocks(None, self.where("model_match", "tt_fault", netlist="* cells\nr1 a b 2k\n"), self.make)
+        shared_blocks(None, self.where("model_match", "tt_hot", kelvin=358.15), self.make)
+        self.assertEqual(self.made, ["tt", "ss_cold", "tt_fault", "tt_hot"])
+
+    def test_failed_make_leaves_no_record(self):
+        def failing(*arguments):
+            raise MeasureError("the step gives no time constant or slew rate")
+        with self.assertRaises(MeasureError):
+            shared_blocks(None, self.where("model_sndr", "tt"), failing)
+        shared_blocks(None, self.where("model_match", "tt_vin_0.28"), self.make)
+        self.assertEqual(self.made, ["tt_vin_0.28"])
+
+    def test_garbled_record_fails(self):
+        where = self.where("model_sndr", "tt")
+        shared_blocks(None, where, self.make)
+        record, = (self.spec / "blocks").glob("*.pickle")
+        record.write_bytes(b"not a record")
+        with self.assertRaises(MeasureError):
+            shared_blocks(None, self.where("model_match", "tt_vin_0.28"), self.make)
+
+    def test_missing_header_fails(self):
+        where = self.where("model_sndr", "tt")
+        Path(where["header"]).unlink()
+        with self.assertRaises(MeasureError):
+            shared_blocks(None, where, self.make)

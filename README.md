@@ -107,8 +107,8 @@ with eight side by side. No run stopped with 'timestep too small'.
 | flow_route | 0 violations | 0 | no corner | routed layout | decimator_flow |
 
 "model" means the Python model in model/, whose parameters come from block simulations (amplifier curves, the
-first integrator's step, the comparator's trip points and OTA1's per-device .noise) that the same bench made at
-the same corner with int1 extracted. Its noise figures are estimates, since ngspice has no periodic noise
+first integrator's step, the comparator's trip points and OTA1's per-device .noise) that the model benches of
+the run made once at each corner, with int1 extracted, and share. Its noise figures are estimates, since ngspice has no periodic noise
 analysis. With OTA1 chopped, the model puts OTA1's input noise at 10.4 uV rms in band at tt against 25.8 uV with
 the chopper held straight, and 2.3 uV against 17.2 uV in the heart-sound band. doc/datasheet.rst gives the chop
 mode, the model, the noise by source, the decimator's droop and aliasing, the runs outside CI and the curves.
