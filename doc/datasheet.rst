@@ -120,16 +120,16 @@ ota2_pm                 69.7 deg                          60 deg or more ff_cold
 ota2_cm_pm              60.5 deg                          45 deg or more ss_cold                       schematic                    ota2_ac
 int1_settle             132.0 ns                          160 ns or less ss_cold                       int1 extracted               int1_step
 comp_resolve            1.62 ns                           8 ns or less   ss_cold                       schematic                    comp
-density_tt              not measured, both runs timed out 0.02 or less   tt                            int1 extracted               sdm_dc
-density                 0.0055, four runs timed out       0.02 or less   tt, vin -0.28 V, sample 1     int1 extracted               sdm_dc
-swing1                  0.639 V, four runs timed out      0.68 V or less ss_hot, vin -0.28 V, sample 1 int1 extracted               sdm_dc
-swing2                  0.613 V, four runs timed out      0.68 V or less ss_hot, vin -0.28 V, sample 1 int1 extracted               sdm_dc
-power                   not measured, both runs timed out 1.0 mW or less tt                            int1 extracted               sdm_dc
+density_tt              0.0055                            0.02 or less   tt, vin -0.28 V               int1 extracted               sdm_dc
+density                 0.0055                            0.02 or less   tt, vin -0.28 V, sample 1     int1 extracted               sdm_dc
+swing1                  0.639 V                           0.68 V or less ss_hot, vin -0.28 V, sample 1 int1 extracted               sdm_dc
+swing2                  0.613 V                           0.68 V or less ss_hot, vin -0.28 V, sample 1 int1 extracted               sdm_dc
+power                   0.340 mW                          1.0 mW or less tt, vin +0.28 V               int1 extracted               sdm_dc
 startup                 16 cycles                         20 or less     ss_cold                       int1 extracted               sdm_startup
-density_match           0.0078, one run timed out         0.01 or less   tt, vin -0.28 V               model against int1 extracted model_match
-sndr                    80.58 dB                          76 dB or more  ss_hot                        model                        model_sndr
+density_match           0.0078                            0.01 or less   tt, vin -0.28 V               model against int1 extracted model_match
+sndr                    80.59 dB                          76 dB or more  ss_hot                        model                        model_sndr
 dynamic_range (stretch) 85.23 dB                          84 dB or more  ss_hot                        model                        model_sndr
-sfdr (stretch)          95.97 dB                          85 dB or more  ss_hot                        model                        model_sndr
+sfdr (stretch)          95.93 dB                          85 dB or more  ss_hot                        model                        model_sndr
 qnoise                  0.585 dB                          1 dB or less   tt                            ideal model                  model_ideal
 clip_knee               1.5 full scales                   1.3 to 1.8     tt                            ideal model                  model_ideal
 ota1_offset (stretch)   0.056 mV                          printed        tt, sigma of 30 samples       int1 extracted               mismatch
@@ -155,15 +155,15 @@ The project's own rows:
 ===================== ============================= =============== ============================= =========================== ==========
 row                   figure                        limit           worst at                      source                      bench
 ===================== ============================= =============== ============================= =========================== ==========
-sndr_margin           80.58 dB                      79 dB or more   ss_hot                        model                       model_sndr
+sndr_margin           80.59 dB                      79 dB or more   ss_hot                        model                       model_sndr
 heart_noise           3.28 uV                       4 uV or less    ss_hot                        model                       model_sndr
 ota1_offset_chopped   0.056 mV                      0.15 mV or less tt, sigma of 30 samples       int1 extracted              mismatch
 ota1_offset_unchopped 2.03 mV                       printed         tt, sigma of 30 samples       int1 extracted              mismatch
-chop_every_cycle      0 cycles, four runs timed out 0               every completed run           int1 extracted              sdm_dc
+chop_every_cycle      0 cycles                      0               every run                     int1 extracted              sdm_dc
 chop_leak             4.6e-7                        1.8e-4 or less  ff_cold                       int1 extracted              int1_step
 wiring_asymmetry      1.54 %                        3 % or less     no corner                     int1 extraction             symmetry
-swing1_margin         0.639 V, four runs timed out  0.65 V or less  ss_hot, vin -0.28 V, sample 1 int1 extracted              sdm_dc
-swing2_margin         0.613 V, four runs timed out  0.65 V or less  ss_hot, vin -0.28 V, sample 1 int1 extracted              sdm_dc
+swing1_margin         0.639 V                       0.65 V or less  ss_hot, vin -0.28 V, sample 1 int1 extracted              sdm_dc
+swing2_margin         0.613 V                       0.65 V or less  ss_hot, vin -0.28 V, sample 1 int1 extracted              sdm_dc
 ota1_gain_icm         71.6 dB                       60 dB or more   ss_hot, vcm + 50 mV           int1 extracted              ota1_ac
 ota1_pm_icm           68.1 deg                      60 deg or more  ff_cold, vcm - 50 mV          int1 extracted              ota1_ac
 int1_settle_icm       132.1 ns                      160 ns or less  ss_cold, vcm + 50 mV          int1 extracted              int1_step
@@ -189,17 +189,12 @@ held states, both chop states in both phases. The swing rows hold the continuous
 In the worst run the settled states peak at 0.617 V (V1) and 0.588 V (V2), and the phase-start transients add
 about 22 and 25 mV.
 
-Every figure comes from one run, ``.ci/run`` on a clean clone of commit 2bf33cb, whose ``make test`` runs ``signoff
-run`` on signoff/raksigmadelta.toml and signoff/int1.toml side by side, except ota1_gain_hot and ota1_pm_hot,
-which come from ``signoff run signoff/int1.toml`` on the code that holds them. In that CI run six of the 26 sdm_dc
-runs (tt at vin -0.28 V, tt at +0.28 V with samples 1 and 2 as well, and ss_cold, sample 3, at both inputs) passed
-their 20-minute time-out, and the model_match run at ff_cold, vin +0.28 V, its 30-minute one, so
-signoff/raksigmadelta.toml ended with SIGNOFF FAIL. The completed sdm_dc runs took 17.0 to 19.8 CPU minutes each
-with eight side by side. The figures of sdm_dc and model_match above are the worst of the runs that completed, and
-the rows that hold them were judged on no value at all in that run. power and density_tt have no figure, since
-both of their runs timed out. The mismatch samples at tt drew 0.328 to 0.340 mW. No run stopped with 'timestep too
-small'. "int1 extracted" means that the first integrator is simulated from Magic's extraction of its layout
-(fingers folded) and every other cell from its schematic. "model" means the Python model in model/ with
+Every figure comes from one run, ``.ci/run`` on a clean clone of commit de2d08d, whose ``make test`` runs ``signoff
+run`` on signoff/raksigmadelta.toml and signoff/int1.toml side by side. Every run of it completed, and none
+stopped with 'timestep too small'. signoff/int1.toml ended with SIGNOFF PASS, and signoff/raksigmadelta.toml with
+SIGNOFF OPEN, its one failed item being the listed miss of the fault cmfb2_references_swapped. The mismatch
+samples at tt drew 0.328 to 0.340 mW. "int1 extracted" means that the first integrator is simulated from Magic's
+extraction of its layout (fingers folded) and every other cell from its schematic. "model" means the Python model in model/ with
 parameters from block simulations that the model benches of the run made once at each corner, with int1
 extracted, and share.
 
@@ -242,7 +237,7 @@ Noise
 -----
 
 The input-referred noise of the model by its source, at tt, in uV rms (model_sndr, in the CI run of commit
-2bf33cb for this release and of commit 003bd52 for the first):
+de2d08d for this release and of commit 003bd52 for the first):
 
 ======================================= ============== ============== ============== ===============
 source                                  10 kHz band,   10 kHz band,   heart band,    heart band,
@@ -252,7 +247,7 @@ OTA1, straight                          20.5           25.8           not printe
 OTA1, chopped                           none           10.4           none           2.28
 kT/C of Cs1                             9.28           9.28           2.04           2.04
 quantization at -3 dBFS, ideal loop     10.2           10.2           not printed    not printed
-all, with the tone removed (-3 dBFS)    not printed    17.7           not printed    3.05
+all, with the tone removed (-3 dBFS)    not printed    17.7           not printed    3.06
 ======================================= ============== ============== ============== ===============
 
 The first release printed only its OTA1 figure, from the earlier estimate, which took 100 Hz to 10 kHz as white
@@ -271,17 +266,17 @@ At the four corners (model_sndr, same run):
 ======= ============= ============= ============ ============= ===============
 corner  OTA1 chopped  OTA1 straight kT/C         heart band    SNDR, DR
 ======= ============= ============= ============ ============= ===============
-tt      10.4 uV       25.8 uV       9.28 uV      3.05 uV       80.92, 85.78 dB
-ss_cold 9.6 uV        24.4 uV       8.52 uV      2.82 uV       81.41, 86.45 dB
-ss_hot  11.0 uV       28.8 uV       10.14 uV     3.28 uV       80.58, 85.23 dB
-ff_cold 10.0 uV       23.2 uV       8.52 uV      2.89 uV       81.19, 86.25 dB
+tt      10.4 uV       25.8 uV       9.28 uV      3.06 uV       80.92, 85.78 dB
+ss_cold 9.6 uV        24.4 uV       8.52 uV      2.83 uV       81.41, 86.43 dB
+ss_hot  11.0 uV       28.8 uV       10.14 uV     3.28 uV       80.59, 85.23 dB
+ff_cold 10.0 uV       23.2 uV       8.52 uV      2.90 uV       81.18, 86.25 dB
 ======= ============= ============= ============ ============= ===============
 
 The heart-sound band
 --------------------
 
 Heart sounds lie between 20 and 500 Hz, where a straight OTA1 would put 17 uV of flicker noise. With chopping on,
-the model reads 2.82 to 3.28 uV rms from 20 to 500 Hz with the tone removed over the four corners (row
+the model reads 2.83 to 3.28 uV rms from 20 to 500 Hz with the tone removed over the four corners (row
 heart_noise, 4 uV or less). Of that, about 2.3 uV is OTA1's folded wideband noise and 2.0 uV the kT/C of Cs1. A
 -3 dBFS sine is 200 mV rms at the input, 96 dB above the heart band's noise at tt.
 
@@ -436,23 +431,21 @@ The clipping budget
 Limits and open items
 ---------------------
 
-Every binding row met its limit in each run that completed, but seven modulator runs of the CI run passed their
-time-outs (see Results), so that run ended with SIGNOFF FAIL, and power has no figure from it. No run stopped with
-'timestep too small'. The specification's row swing1 stands at 0.639 V and the project's swing1_margin, 30 mV
-inside it, was met with 11 mV to spare in the runs that completed. OTA1's phase margin is least with fast
-transistors at 85 C and best-case passives (63.0 deg at 1.08 V, row ota1_pm_hot), 3 deg above the limit, and
-its settling is slowest at ss_cold (132.0 ns against 160).
+Every binding row met its limit in the CI run, and no run stopped with 'timestep too small'. The
+specification's row swing1 stands at 0.639 V and the project's swing1_margin, 30 mV inside it, was met with 11 mV
+to spare. OTA1's phase margin is least with fast transistors at 85 C and best-case passives (63.0 deg at 1.08 V,
+row ota1_pm_hot), 3 deg above the limit, and its settling is slowest at ss_cold (132.0 ns against 160).
 
 The project's time budget is missed, and it is on the pending list. With the chopped integrator a 300-cycle
-modulator run takes about twice the CPU time of the first release, because the chop
-edges add an event to every cycle and the chopper's kicks take more Newton iterations to settle. The CI run of commit 2bf33cb took 138.8 minutes for ``make test`` on 8 cores and
-1,008 CPU minutes in all, of which 373 went to the 20 sdm_dc runs that completed (17.0 to 19.8 minutes each), and
-six more sdm_dc runs passed their 20-minute time-out. This misses the 30 minutes that CI aims at and its limit of
-120 minutes, and on a machine with 2 cores the runs would take about 8 hours. A 300-cycle run projects to 18.9 CPU
-minutes at tt in sdm_rate (alone on the machine, 80.5 s for 30 cycles with the code of commit e1f04d6 and 113.4 s
-with the forced time points over the comparator's regeneration) against the 5 that the project aims at. Both stand on the pending
-list. The reltol study (doc/reltol.rst) refused reltol 1e-3, because runs stopped and the swings, the second
-coefficient and the comparator's decisions moved.
+modulator run takes about twice the CPU time of the first release, because the chop edges add an event to every
+cycle and the chopper's kicks take more Newton iterations to settle. The CI run of commit de2d08d took 111.3
+minutes for ``make test`` on 8 cores and 828 CPU minutes in all, of which 459 went to the 26 sdm_dc runs (15.0 to
+21.3 minutes each) and 125 to the transistor runs of model_match. That keeps within the 120 minutes that CI allows
+by 9 minutes on this machine, but misses the 30 minutes that CI aims at, and on a machine with 2 cores the runs
+would take about 7 hours. sdm_rate's deck at tt took 84.8 CPU-s for 30 cycles alone on the machine, a projected
+14.1 minutes for 300 cycles, against the 5 that the project aims at, and two thirds of that time is the
+evaluation of PSP103. Both stand on the pending list. The reltol study (doc/reltol.rst) refused reltol 1e-3,
+because runs stopped and the swings, the second coefficient and the comparator's decisions moved.
 
 In the model at ss_cold and vin = -0.28 V, the integrator states peak at 0.617 and 0.591 V where the transistors
 peak at 0.536 and 0.369 V, while the ones densities agree within one decision of 256. At the other corners and
@@ -461,7 +454,7 @@ inputs the peaks agree within 0.15 V, and the densities within two decisions (mo
 Two circuit slips are planted for the model. The latch-node precharge of the comparator left out gives the
 comparator hundreds of mV of hysteresis and takes the model's SNDR to 46 to 65 dB, which fails the row sndr at
 every corner. The references of cmfb2 swapped raise the second integrator's output common mode to about 0.93 V
-and narrow its swing, but the loop tolerates it: the SNDR stays between 78.54 and 81.39 dB in the CI run of commit 2bf33cb, so the row sndr is met
+and narrow its swing, but the loop tolerates it: the SNDR stays between 78.53 and 81.40 dB in the CI run of commit de2d08d, so the row sndr is met
 at every corner and that fault is a listed miss. Planted against the project's sndr_margin as well, the same slip
 failed that row at ff_cold (78.63 dB against 79) in the CI run of commit e1f04d6. That second entry was taken out
 afterwards to save CI time, so no planted case guards sndr_margin now.

@@ -60,19 +60,16 @@ manual.
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` on a clean clone of commit 2bf33cb (`make test`, which runs
+Every figure below comes from one CI run, `.ci/run` on a clean clone of commit de2d08d (`make test`, which runs
 `signoff run` on signoff/raksigmadelta.toml and signoff/int1.toml), and is the worst over the corners that its row
 names: tt, ss_cold, ss_hot and ff_cold, or tt alone for density_tt, power, the ideal model and the mismatch sigmas
-(and over vin = +-0.28 V and three mismatch samples where the row has them). The rows ota1_gain_hot and
-ota1_pm_hot come from `signoff run signoff/int1.toml` on the code that follows it, which holds them. The source
-column says whether the figure is the model's, the schematic's or comes with int1 extracted. "int1 extracted"
-means that the bench simulates int1 from Magic's extraction of the layout, with its fingers folded, and every other
-cell from its schematic. Every bench drives chop high. The mismatch figures are sigmas of 30 samples at tt. In that
-run six of the 26 sdm_dc runs (tt at vin -0.28 V, and at +0.28 V with samples 1 and 2 too, and ss_cold sample 3 at
-both inputs) and the model_match run at ff_cold, vin +0.28 V, passed their time-outs of 20 and 30 minutes, so
-signoff/raksigmadelta.toml ended with SIGNOFF FAIL. Their rows show the worst of the runs that completed, and power
-and density_tt, whose runs all timed out, have no figure. Every completed sdm_dc run took 17.0 to 19.8 CPU minutes
-with eight side by side. No run stopped with 'timestep too small'.
+(and over vin = +-0.28 V and three mismatch samples where the row has them), or ff_cold taken to 85 C at 1.08 and
+1.32 V for ota1_gain_hot and ota1_pm_hot. The source column says whether the figure is the model's, the
+schematic's or comes with int1 extracted. "int1 extracted" means that the bench simulates int1 from Magic's
+extraction of the layout, with its fingers folded, and every other cell from its schematic. Every bench drives chop
+high. The mismatch figures are sigmas of 30 samples at tt. Every run of that CI run completed, none stopped with
+'timestep too small', signoff/int1.toml ended SIGNOFF PASS and signoff/raksigmadelta.toml SIGNOFF OPEN, with only
+the listed fault miss open.
 
 | row | figure | limit | worst at | source | bench |
 |---|---|---|---|---|---|
@@ -83,16 +80,16 @@ with eight side by side. No run stopped with 'timestep too small'.
 | ota2_cm_pm | 60.5 deg | 45 deg or more | ss_cold | schematic | ota2_ac |
 | int1_settle | 132.0 ns | 160 ns or less | ss_cold | int1 extracted | int1_step |
 | comp_resolve | 1.62 ns | 8 ns or less | ss_cold | schematic | comp |
-| density_tt | not measured, both runs timed out | 0.02 or less | tt | int1 extracted | sdm_dc |
-| density | 0.0055, four runs timed out | 0.02 or less | tt, vin -0.28 V, sample 1 | int1 extracted | sdm_dc |
-| swing1 | 0.639 V, four runs timed out | 0.68 V or less | ss_hot, vin -0.28 V, sample 1 | int1 extracted | sdm_dc |
-| swing2 | 0.613 V, four runs timed out | 0.68 V or less | ss_hot, vin -0.28 V, sample 1 | int1 extracted | sdm_dc |
-| power | not measured, both runs timed out | 1.0 mW or less | tt | int1 extracted | sdm_dc |
+| density_tt | 0.0055 | 0.02 or less | tt, vin -0.28 V | int1 extracted | sdm_dc |
+| density | 0.0055 | 0.02 or less | tt, vin -0.28 V, sample 1 | int1 extracted | sdm_dc |
+| swing1 | 0.639 V | 0.68 V or less | ss_hot, vin -0.28 V, sample 1 | int1 extracted | sdm_dc |
+| swing2 | 0.613 V | 0.68 V or less | ss_hot, vin -0.28 V, sample 1 | int1 extracted | sdm_dc |
+| power | 0.340 mW | 1.0 mW or less | tt, vin +0.28 V | int1 extracted | sdm_dc |
 | startup | 16 cycles | 20 or less | ss_cold | int1 extracted | sdm_startup |
-| density_match | 0.0078, one run timed out | 0.01 or less | tt, vin -0.28 V | model against int1 extracted | model_match |
-| sndr | 80.58 dB | 76 dB or more | ss_hot | model | model_sndr |
+| density_match | 0.0078 | 0.01 or less | tt, vin -0.28 V | model against int1 extracted | model_match |
+| sndr | 80.59 dB | 76 dB or more | ss_hot | model | model_sndr |
 | dynamic_range (stretch) | 85.23 dB | 84 dB or more | ss_hot | model | model_sndr |
-| sfdr (stretch) | 95.97 dB | 85 dB or more | ss_hot | model | model_sndr |
+| sfdr (stretch) | 95.93 dB | 85 dB or more | ss_hot | model | model_sndr |
 | qnoise | 0.585 dB | 1 dB or less | tt | ideal model | model_ideal |
 | clip_knee | 1.5 full scales | 1.3 to 1.8 | tt | ideal model | model_ideal |
 | ota1_offset (stretch) | 0.056 mV | printed | tt, sigma of 30 samples | int1 extracted | mismatch |
@@ -108,8 +105,8 @@ with eight side by side. No run stopped with 'timestep too small'.
 
 "model" means the Python model in model/, whose parameters come from block simulations (amplifier curves, the
 first integrator's step, the comparator's trip points and OTA1's per-device .noise) that the model benches of
-the run made once at each corner, with int1 extracted, and share. Its noise figures are estimates, since ngspice has no periodic noise
-analysis. With OTA1 chopped, the model puts OTA1's input noise at 10.4 uV rms in band at tt against 25.8 uV with
+the run made once at each corner, with int1 extracted, and share. Its noise figures are estimates, since ngspice
+has no periodic noise analysis. With OTA1 chopped, the model puts OTA1's input noise at 10.4 uV rms in band at tt against 25.8 uV with
 the chopper held straight, and 2.3 uV against 17.2 uV in the heart-sound band. doc/datasheet.rst gives the chop
 mode, the model, the noise by source, the decimator's droop and aliasing, the runs outside CI and the curves.
 
@@ -117,15 +114,15 @@ The project's own rows:
 
 | row | figure | limit | worst at | source | bench |
 |---|---|---|---|---|---|
-| sndr_margin | 80.58 dB | 79 dB or more | ss_hot | model | model_sndr |
+| sndr_margin | 80.59 dB | 79 dB or more | ss_hot | model | model_sndr |
 | heart_noise | 3.28 uV | 4 uV or less | ss_hot | model | model_sndr |
 | ota1_offset_chopped | 0.056 mV | 0.15 mV or less | tt, sigma of 30 samples | int1 extracted | mismatch |
 | ota1_offset_unchopped | 2.03 mV | printed | tt, sigma of 30 samples | int1 extracted | mismatch |
-| chop_every_cycle | 0 cycles, four runs timed out | 0 | every completed run | int1 extracted | sdm_dc |
+| chop_every_cycle | 0 cycles | 0 | every run | int1 extracted | sdm_dc |
 | chop_leak | 4.6e-7 | 1.8e-4 or less | ff_cold | int1 extracted | int1_step |
 | wiring_asymmetry | 1.54 % | 3 % or less | no corner | int1 extraction | symmetry |
-| swing1_margin | 0.639 V, four runs timed out | 0.65 V or less | ss_hot, vin -0.28 V, sample 1 | int1 extracted | sdm_dc |
-| swing2_margin | 0.613 V, four runs timed out | 0.65 V or less | ss_hot, vin -0.28 V, sample 1 | int1 extracted | sdm_dc |
+| swing1_margin | 0.639 V | 0.65 V or less | ss_hot, vin -0.28 V, sample 1 | int1 extracted | sdm_dc |
+| swing2_margin | 0.613 V | 0.65 V or less | ss_hot, vin -0.28 V, sample 1 | int1 extracted | sdm_dc |
 | ota1_gain_icm | 71.6 dB | 60 dB or more | ss_hot, vcm + 50 mV | int1 extracted | ota1_ac |
 | ota1_pm_icm | 68.1 deg | 60 deg or more | ff_cold, vcm - 50 mV | int1 extracted | ota1_ac |
 | int1_settle_icm | 132.1 ns | 160 ns or less | ss_cold, vcm + 50 mV | int1 extracted | int1_step |
@@ -145,7 +142,7 @@ The project's own rows:
 signoff/int1.toml holds int1_settle, ota1_gain, ota1_pm, ota1_cm_pm, ota1_break, chop_leak and wiring_asymmetry on
 the extraction of int1 alone, with the same figures, and ota1_gain_hot and ota1_pm_hot as well. These two take
 ff_cold's fast transistors and best-case passives to 85 C at 1.08 and 1.32 V, where the second pole of OTA1 is
-lowest and its phase margin least. That configuration ended with SIGNOFF PASS in both runs. The amplifier rows take
+lowest and its phase margin least. That configuration ended with SIGNOFF PASS. The amplifier rows take
 the lowest margin of both chop states in both phases. The swing rows hold the continuous peak of each integrator
 output. The shortest bench of each block was also run at three crossings of the supply, temperature and process
 ranges, outside CI, on the first release (doc/crossings.rst, `make crossings`). Of these, only ota1_ac has been
@@ -203,10 +200,9 @@ picture` redraws doc/int1_layout.png.
 
 The sign-off tool `signoff` is needed for both commands (`signoff help`). It judges every bench against the limits
 copied unchanged from the locked files into signoff/*.limits.toml. Its last line is the verdict, and only SIGNOFF
-PASS is signed off. In the CI run of commit 2bf33cb, signoff/int1.toml ended with SIGNOFF PASS and
-signoff/raksigmadelta.toml with SIGNOFF FAIL, because seven modulator runs passed their time-outs. Besides those,
-the one item that failed was the listed
-miss of the fault cmfb2_references_swapped, which is on the pending list, signoff/pending, with its reason. `signoff run signoff/raksigmadelta.toml --release` was not run on
+PASS is signed off. In the CI run of commit de2d08d, signoff/int1.toml ended with SIGNOFF PASS and
+signoff/raksigmadelta.toml with SIGNOFF OPEN, since the one item that failed was the listed miss of the fault
+cmfb2_references_swapped, which is on the pending list, signoff/pending, with its reason. `signoff run signoff/raksigmadelta.toml --release` was not run on
 the chopped release, and the pending list says why. A release allows nothing open, so with that listed miss it
 cannot end with SIGNOFF PASS. Python 3 with NumPy runs the measurement
 scripts in measure/, ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT runs the decks, and KLayout, Magic and
@@ -216,22 +212,23 @@ routed layout. matplotlib is needed only by `make plots`, which installs it.
 
 ## Simulation time
 
-The bench sdm_rate runs 30 cycles of the modulator at each corner and projects a 300-cycle run. With int1
-extracted and folded, it took 113.4 CPU-s at tt alone on the machine (3.78 s a cycle, 18.9 min for 300 cycles,
-`signoff sim signoff/raksigmadelta.toml sdm_rate --corner tt --samples 0` on the code of commit 2bf33cb) and
-134.0 s with eight runs sharing it, against the 5 CPU minutes that the project aims at. The code of commit
-e1f04d6, which lacks the forced time points 0.25 ns apart over the comparator's regeneration, took 80.5 s alone
-on the same machine. Run side by side in earlier conditions, the first release's deck took 30.7 s and the chopped
-one 58.0 s, before the halfway forced points over the chop edges, which add about 13 % more Newton iterations. The
-new clkgen with its chop divider and the chopper's kicks in every cycle take most of that difference.
+The bench sdm_rate runs 30 cycles of the modulator at each corner and projects a 300-cycle run. Its deck at tt,
+with int1 extracted and folded, took 84.8 CPU-s run by ngspice alone on the machine (2.8 s a cycle, 14.1 minutes
+for 300 cycles), against the 5 CPU minutes that the project aims at. The same bench had taken 113.4 s alone on
+an earlier day (`signoff sim signoff/raksigmadelta.toml sdm_rate --corner tt --samples 0`, code of commit
+2bf33cb, the circuit of this release), so the machine's own speed moves these figures by a third. The 30 cycles
+take 48,472 Newton iterations at 425 time points a cycle, and a profile (perf, 8 cycles) puts two thirds of the
+time in the evaluation of PSP103. Run side by side in earlier conditions, the first release's deck took 30.7 s
+and the chopped one 58.0 s, before the forced time points over the chop edges and the comparator's regeneration.
+The new clkgen with its chop divider and the chopper's kicks in every cycle take most of that difference.
 
-The CI run of commit
-2bf33cb (`.ci/run` on a clean clone, 8 cores) took 138.8 minutes for `make test` and 1,008 CPU minutes
-(60,230 s user and 244 s system). The 20 sdm_dc runs that completed took 17.0 to 19.8 CPU minutes each, 373 in
-all, while eight ran side by side, and six more passed their 20-minute time-out. That misses both the 30 minutes
-that CI aims at and its limit of 120 minutes, and a machine with 2 cores would need about 8 hours, so both the CI
-time and the 300-cycle budget stand on the pending list. `.ci/run` prints the wall and
-CPU time of `make test`.
+In the CI run of commit de2d08d (`.ci/run` on a clean clone, 8 cores), `make test` took 111.3 minutes and 828
+CPU minutes (49,476 s user and 195 s system). The 26 sdm_dc runs took 15.0 to 21.3 CPU minutes each, 459 in all,
+with eight side by side, and the transistor runs of model_match 13.7 to 17.6 minutes, 125 in all. The model
+benches of a corner share one set of block runs. The run kept within the 120 minutes that CI allows, by 9
+minutes on this machine, but misses the 30 minutes that CI aims at, and a machine with 2 cores would need about 7
+hours, so both the CI time and the 300-cycle budget stand on the pending list. `.ci/run` prints the wall and CPU
+time of `make test`, and a line every 15 minutes while it runs.
 
 ## Files
 

@@ -22,3 +22,8 @@ one at -0.28 V runs its transistors first, so that it finds the record made by t
 takes the modulator runs' charge tolerance of 100 fC, which took a third off its Newton iterations. At tt the
 comparator's offset and hysteresis then moved by 1e-4 and 1e-3 mV, and sndr by 0.002 dB (80.9248 dB against
 80.9226 dB).
+
+In the CI run of these changes (commit de2d08d, `.ci/run` on a clean clone, 8 cores) `make test` took 111.3
+minutes and 828 CPU minutes, with the 26 sdm_dc runs at 15.0 to 21.3 CPU minutes each and the faults at 661 s
+against 900 s before. That keeps within the limit by 9 minutes on this machine, not on a slower one, so the CI
+time stays on the pending list.
