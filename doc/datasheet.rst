@@ -431,10 +431,12 @@ The clipping budget
 Limits and open items
 ---------------------
 
-Every binding row met its limit in the CI run, and no run stopped with 'timestep too small'. The
-specification's row swing1 stands at 0.639 V and the project's swing1_margin, 30 mV inside it, was met with 11 mV
-to spare. OTA1's phase margin is least with fast transistors at 85 C and best-case passives (63.0 deg at 1.08 V,
-row ota1_pm_hot), 3 deg above the limit, and its settling is slowest at ss_cold (132.0 ns against 160).
+Every binding row met its limit in the CI run, and no run stopped with 'timestep too small'. The specification's
+row swing1 stands at 0.639 V and the project's swing1_margin, 30 mV inside it, was met with 11 mV to spare. The
+swing rows judge the mismatch samples. The plain run at tt and vin +0.28 V, which density_tt and power read, peaks
+at 0.645 V in the first integrator and 0.630 V in the second, 5 mV inside swing1_margin (CI run of commit de2d08d).
+OTA1's phase margin is least with fast transistors at 85 C and best-case passives (63.0 deg at 1.08 V, row
+ota1_pm_hot), 3 deg above the limit, and its settling is slowest at ss_cold (132.0 ns against 160).
 
 The project's time budget is missed, and it is on the pending list. With the chopped integrator a 300-cycle
 modulator run takes about twice the CPU time of the first release, because the chop edges add an event to every
