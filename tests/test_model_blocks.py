@@ -137,9 +137,6 @@ class DeckTest(unittest.TestCase):
                 deck(folder / "missing.sp", "/corner.spice", "/drawn/int1.spice")
 
 
-if __name__ == "__main__":
-    unittest.main()
-
 
 class SharedBlocksTest(unittest.TestCase):
     def setUp(self):
@@ -200,3 +197,7 @@ class SharedBlocksTest(unittest.TestCase):
         Path(where["header"]).unlink()
         with self.assertRaises(MeasureError):
             shared_blocks(None, where, self.make)
+
+
+if __name__ == "__main__":
+    unittest.main()
