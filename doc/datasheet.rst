@@ -440,14 +440,9 @@ ota1_pm_hot), 3 deg above the limit, and its settling is slowest at ss_cold (132
 
 The project's time budget is missed, and it is on the pending list. With the chopped integrator a 300-cycle
 modulator run takes about twice the CPU time of the first release, because the chop edges add an event to every
-cycle and the chopper's kicks take more Newton iterations to settle. The CI run of commit de2d08d took 111.3
-minutes for ``make test`` on 8 cores and 828 CPU minutes in all, of which 459 went to the 26 sdm_dc runs (15.0 to
-21.3 minutes each) and 125 to the transistor runs of model_match. That keeps within the 120 minutes that CI allows
-by 9 minutes on this machine, but misses the 30 minutes that CI aims at, and on a machine with 2 cores the runs
-would take about 7 hours. sdm_rate's deck at tt took 84.8 CPU-s for 30 cycles alone on the machine, a projected
-14.1 minutes for 300 cycles, against the 5 that the project aims at, and two thirds of that time is the
-evaluation of PSP103. Both stand on the pending list. The reltol study (doc/reltol.rst) refused reltol 1e-3,
-because runs stopped and the swings, the second coefficient and the comparator's decisions moved.
+cycle and the chopper's kicks take more Newton iterations to settle. The README gives the CI run's wall and CPU
+time under Simulation time. The reltol study (doc/reltol.rst) refused reltol 1e-3, because runs stopped and the
+swings, the second coefficient and the comparator's decisions moved.
 
 In the model at ss_cold and vin = -0.28 V, the integrator states peak at 0.617 and 0.591 V where the transistors
 peak at 0.536 and 0.369 V, while the ones densities agree within one decision of 256. At the other corners and
