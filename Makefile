@@ -8,7 +8,12 @@ PYTHON ?= python3
 sim: extracted
 	signoff sim $(CONFIG) sdm_dc --corner tt --samples 0 --at vin=$(VIN)
 
-test: unit signoff
+# the project's own tests run on one core beside the sign-off, and their log is printed after its logs
+test:
+	@mkdir -p build; $(PYTHON) -m unittest discover -s tests -v > build/unit.log 2>&1 & unit=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$unit; tests=$$?; echo "unit tests (build/unit.log):"; cat build/unit.log; \
+	[ $$tests -eq 0 ] || { echo "the unit tests failed"; exit 1; }; exit $$status
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v

@@ -1,8 +1,10 @@
 import fcntl
 import hashlib
 import math
+import os
 import pickle
 import re
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +19,7 @@ from .ota1_ac import simulate as run_deck
 from .waveform import MeasureError, read, time_column, value_at
 
 INCLUDE = re.compile(r"(?i)^\s*\.include\s+(\S+)")
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 DRAWN = {"int1.spice"}
 # capacitor ratios and sampling capacitors of the two integrators
 RATIO = 0.5
@@ -58,6 +61,70 @@ NOISE_RAW = "noise.raw"
 OTA1_OFFSET_V = 3 * 1.51e-3
 # the bound of the chop_leak row, the largest coefficient difference between chop states that sign-off admits
 CHOP_MISMATCH = 1.8e-4
+
+
+def circuit(text):
+    """Top-level lines and subcircuits of a deck as the simulator reads them: continuations joined, comment lines,
+    blank lines, .include lines and inline '$' comments outside the .control section left out, blanks squeezed."""
+    top, subcircuits, name, control = [], {}, None, False
+    for line in re.sub(r"\n[ \t]*\+", " ", text).splitlines():
+        if not control:
+            line = re.sub(r"\s\$.*$", "", line)
+        line = " ".join(line.split())
+        if not line or line.startswith("*"):
+            continue
+        word = line.split()[0].lower()
+        control = (control or word == ".control") and word != ".endc"
+        if word == ".include":
+            continue
+        if word == ".subckt":
+            name = line.split()[1].lower()
+            subcircuits[name] = [line]
+        elif word == ".ends" and name:
+            subcircuits[name].append(".ends")
+            name = None
+        elif name:
+            subcircuits[name].append(line)
+        else:
+            top.append(line)
+    return top, subcircuits
+
+
+def statements(top):
+    """The top-level lines other than .param."""
+    return [line for line in top if not line.lower().startswith(".param ")]
+
+
+def parameters(top):
+    """The value of each top-level parameter, signoff's unused spare parameters left out. A name defined more than
+    once stands only where its first and last definitions agree, so that either rule of precedence gives it; where
+    they differ its value is None, and no other run is taken as this one."""
+    first, last = {}, {}
+    for line in top:
+        if line.lower().startswith(".param "):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[7:]):
+                first.setdefault(name.lower(), value)
+                last[name.lower()] = value
+    return {name: value if first[name] == value else None for name, value in last.items()
+            if not name.startswith("signoff_spare")}
+
+
+def used(top, subcircuits):
+    """Names of the subcircuits that the top level instantiates, directly or through others."""
+    def called(lines):
+        names = set()
+        for line in lines:
+            words = line.split()
+            if words[0][0] in "xX":
+                names.add([word for word in words[1:] if "=" not in word][-1].lower())
+        return names
+    found, waiting = set(), called(top)
+    while waiting:
+        name = waiting.pop()
+        if name not in found:
+            found.add(name)
+            waiting |= called(subcircuits.get(name, [])[1:-1])
+    return found
 
 
 def corner():
@@ -108,6 +175,77 @@ def simulate(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
     run_deck(folder, name)
+
+
+def inline(text, folder, kit, depth=0):
+    """The lines of a deck with every include outside the kit read in, those of the kit listed in kit."""
+    lines = []
+    for line in text.splitlines():
+        found = INCLUDE.match(line)
+        if not found:
+            lines.append(line)
+            continue
+        path = Path(found.group(1).strip("'\""))
+        path = path if path.is_absolute() else Path(folder) / path
+        if KIT in path.parents:
+            kit.append(str(path))
+            continue
+        if depth > 8:
+            raise MeasureError(f"{path} is included more than eight deep")
+        try:
+            lines.extend(inline(path.read_text(errors="replace"), path.parent, kit, depth + 1))
+        except OSError as error:
+            raise MeasureError(f"{path}, which a block deck includes, can't be read: {error}") from None
+    return lines
+
+
+def circuit_key(text, folder, kelvin):
+    """What a block run depends on: its deck's top-level lines and the parameters that some line reads, with every
+    include outside the kit read in, the subcircuits that it uses, the kit's includes by name and the temperature.
+    The title line is left out."""
+    kit = []
+    top, subcircuits = circuit("\n".join(inline(text.split("\n", 1)[-1], folder, kit)))
+    cells = {name: subcircuits[name] for name in sorted(used(top, subcircuits)) if name in subcircuits}
+    words = set(re.findall(r"\w+", "\n".join([*statements(top), *(" ".join(lines) for lines in cells.values())])))
+    values = parameters(top)
+    for _ in range(len(values)):
+        words |= {word for name, value in values.items() if name in words for word in re.findall(r"\w+", str(value))}
+    read = {name: value for name, value in values.items() if name in words}
+    digest = hashlib.sha256(repr((statements(top), sorted(read.items()), cells, kit, float(kelvin))).encode())
+    return digest.hexdigest()[:20]
+
+
+def record_stores(folder):
+    """Where the block runs of a sign-off run are recorded, its own first: the spec folder of the run, then that
+    of every run whose output folder holds it, as a planted fault's run lies in the run that plants it."""
+    spec = Path(folder).parent.parent
+    stores = [spec / "blocks"]
+    for above in spec.parents:
+        if above / "spec" != spec and (above / "spec" / "blocks").is_dir():
+            stores.append(above / "spec" / "blocks")
+    return stores
+
+
+def run_block(folder, name, text, kelvin):
+    """simulate() of one block deck in folder/name, unless a run with the same circuit_key was made in this
+    sign-off run or in one that holds it. That run's folder is then copied, and made_in.txt names it."""
+    target = Path(folder) / name
+    target.mkdir(parents=True, exist_ok=True)
+    key = circuit_key(text, target, kelvin)
+    own, *others = record_stores(folder)
+    for store in (own, *others):
+        record = store / f"{name}-{key}.folder"
+        if record.is_file():
+            source = Path(record.read_text().strip())
+            if source.is_dir() and source.resolve() != target.resolve():
+                shutil.copytree(source, target, dirs_exist_ok=True)
+                (target / "made_in.txt").write_text(f"{source}\n")
+                return
+    simulate(target, name, text)
+    own.mkdir(parents=True, exist_ok=True)
+    part = own / f"{name}-{key}.part"
+    part.write_text(f"{target}\n")
+    part.replace(own / f"{name}-{key}.folder")
 
 
 CURVES_CONTROL = """
@@ -334,16 +472,16 @@ def blocks(root, folder, header, netlist, kelvin):
     the first integrator's step, and the comparator. OTA1's offset and chop mismatch are the bounds above."""
     folder = Path(folder)
     text, broken = curves_deck(root, header, netlist, folder / "curves")
-    simulate(folder / "curves", "curves", text)
+    run_block(folder, "curves", text, kelvin)
     curve1 = static_curve(read(folder / "curves/curve1.txt"), ("outp", "outn"), ("vgp", "vgn"))
     curve2 = static_curve(read(folder / "curves/curve2.txt"), ("out2p", "out2n"), ("vg2p", "vg2n"))
     amplifier = ota1_spectrum(folder / "curves" / NOISE_RAW, broken.devices)
 
-    simulate(folder / "step", "step", deck(root / "benches/int1_step.sp", header, netlist,
-                                           [(r"^\.save .*", STEP_CONTROL)]))
+    run_block(folder, "step", deck(root / "benches/int1_step.sp", header, netlist, [(r"^\.save .*", STEP_CONTROL)]),
+              kelvin)
     step = step_response(read(folder / "step/step.txt"))
 
-    simulate(folder / "comp", "comp", deck(root / "benches/comp.sp", header, netlist, WIDE_STAIRCASE))
+    run_block(folder, "comp", deck(root / "benches/comp.sp", header, netlist, WIDE_STAIRCASE), kelvin)
     decision = trip_points(read(folder / "comp/comp.txt", comparator.NAMES))
 
     first = Integrator(RATIO, *curve1, SAMPLING_FARAD[0], step["tau_ns"] * 1e-9, step["slew_v_per_us"] * 1e6)

@@ -6,7 +6,9 @@ import numpy as np
 
 import synthetic
 from measure.loopbreak import Device
-from measure.model_blocks import deck, expand, ota1_spectrum, shared_blocks, static_curve, step_response, trip
+import measure.model_blocks as model_blocks
+from measure.model_blocks import (KIT, circuit_key, deck, expand, ota1_spectrum, record_stores, run_block, shared_blocks,
+                                  static_curve, step_response, trip)
 from measure.waveform import MeasureError
 
 DEVICES = [
@@ -197,6 +199,113 @@ class SharedBlocksTest(unittest.TestCase):
         Path(where["header"]).unlink()
         with self.assertRaises(MeasureError):
             shared_blocks(None, where, self.make)
+
+
+BLOCK = """comp: staircase
+.include {header}
+.include {kit}
+.param span=410m
+Xdut a b q comparator
+.subckt comparator inp inn q
+r1 inp q 1k $ input
+.ends comparator
+.subckt ota2 a b
+r2 a b {r2}
+.ends ota2
+.tran 1n 1u
+.control
+run
+wrdata comp.txt v(q) $ decisions
+.endc
+.end
+"""
+
+
+class BlockRecordTest(unittest.TestCase):
+    """One block run of a sign-off run, taken again only where its circuit is the same."""
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.out = Path(self.folder.name) / "raksigmadelta"
+        self.simulated = []
+        self.saved = model_blocks.simulate
+        model_blocks.simulate = self.fake
+
+    def tearDown(self):
+        model_blocks.simulate = self.saved
+        self.folder.cleanup()
+
+    def fake(self, folder, name, text):
+        self.simulated.append(str(folder))
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.txt").write_text(f"made in {folder.parent.name}\n")
+
+    def run_folder(self, under, header=".lib /kit/models.lib mos_tt\n.temp 27\n"):
+        folder = under / "spec/model_sndr/tt"
+        folder.mkdir(parents=True)
+        (folder / "header.spice").write_text("* tt\n" + header)
+        return folder
+
+    def text(self, folder, r2="5k", kit=None, control="wrdata comp.txt v(q) $ decisions"):
+        text = BLOCK.format(header=folder / "header.spice", kit=kit or KIT / "stdcells.spice", r2=r2)
+        return text.replace("wrdata comp.txt v(q) $ decisions", control)
+
+    def key(self, folder, kelvin=300.15, **change):
+        return circuit_key(self.text(folder, **change), folder, kelvin)
+
+    def test_key_ignores_comments_paths_unused_cells_and_parameters(self):
+        main = self.run_folder(self.out)
+        fault = self.run_folder(self.out / "faults/cmfb2/run", header="* another\n.lib /kit/models.lib mos_tt\n.temp 27\n.param vin=0.28\n")
+        self.assertEqual(self.key(main), self.key(fault))
+        self.assertEqual(self.key(main), self.key(main, r2="9k"))
+
+    def test_key_follows_the_circuit_control_kit_and_temperature(self):
+        main = self.run_folder(self.out)
+        first = self.key(main)
+        self.assertNotEqual(first, circuit_key(self.text(main).replace("r1 inp q 1k", "r1 inp q 2k"), main, 300.15))
+        self.assertNotEqual(first, self.key(main, control="wrdata comp.txt v(q) $ other"))
+        self.assertNotEqual(first, self.key(main, kit=KIT / "othercells.spice"))
+        self.assertNotEqual(first, self.key(main, kelvin=358.15))
+        (main / "header.spice").write_text(".lib /kit/models.lib mos_ss\n.temp 27\n")
+        self.assertNotEqual(first, self.key(main))
+
+    def test_missing_include_fails(self):
+        main = self.run_folder(self.out)
+        (main / "header.spice").unlink()
+        with self.assertRaises(MeasureError):
+            self.key(main)
+
+    def test_stores_own_first_then_the_run_that_holds_it(self):
+        main = self.run_folder(self.out)
+        fault = self.run_folder(self.out / "faults/cmfb2/run")
+        (self.out / "spec/blocks").mkdir()
+        self.assertEqual(record_stores(main), [self.out / "spec/blocks"])
+        self.assertEqual(record_stores(fault), [self.out / "faults/cmfb2/run/spec/blocks", self.out / "spec/blocks"])
+
+    def test_fault_run_takes_the_unchanged_block_and_makes_the_changed_one(self):
+        main = self.run_folder(self.out)
+        run_block(main, "comp", self.text(main), 300.15)
+        fault = self.run_folder(self.out / "faults/cmfb2/run")
+        run_block(fault, "comp", self.text(fault, r2="9k"), 300.15)
+        self.assertEqual(self.simulated, [str(main / "comp")])
+        self.assertEqual((fault / "comp/comp.txt").read_text(), "made in tt\n")
+        self.assertIn(str(main / "comp"), (fault / "comp/made_in.txt").read_text())
+        other = self.run_folder(self.out / "faults/comparator/run")
+        run_block(other, "comp", self.text(other).replace("r1 inp q 1k", "r1 inp q 2k"), 300.15)
+        self.assertEqual(self.simulated, [str(main / "comp"), str(other / "comp")])
+        self.assertFalse((other / "comp/made_in.txt").exists())
+
+    def test_failed_run_leaves_no_record(self):
+        main = self.run_folder(self.out)
+        def failing(folder, name, text):
+            raise MeasureError("ngspice exited with 1")
+        model_blocks.simulate = failing
+        with self.assertRaises(MeasureError):
+            run_block(main, "comp", self.text(main), 300.15)
+        model_blocks.simulate = self.fake
+        fault = self.run_folder(self.out / "faults/cmfb2/run")
+        run_block(fault, "comp", self.text(fault), 300.15)
+        self.assertEqual(self.simulated, [str(fault / "comp")])
 
 
 if __name__ == "__main__":

@@ -185,7 +185,7 @@ wrong side of the input chopper, which LVS catches.
 ## Commands
 
     make sim     # the modulator at tt at a DC input of +0.28 V (VIN=-0.28 for the other): density, swings, power
-    make test    # the project's own tests, then signoff run on each configuration in signoff/
+    make test    # the project's own tests beside signoff run on each configuration in signoff/
 
 Longer runs outside CI, each recorded in doc/datasheet.rst with what it printed:
 
