@@ -192,7 +192,8 @@ about 22 and 25 mV.
 Every figure comes from one run, ``.ci/run`` on a clean clone of commit de2d08d, whose ``make test`` runs ``signoff
 run`` on signoff/raksigmadelta.toml and signoff/int1.toml side by side. Every run of it completed, and none
 stopped with 'timestep too small'. signoff/int1.toml ended with SIGNOFF PASS, and signoff/raksigmadelta.toml with
-SIGNOFF OPEN, its one failed item being the listed miss of the fault cmfb2_references_swapped. The mismatch
+SIGNOFF OPEN, its one failed item being the listed miss of the fault cmfb2_references_swapped. The CI run of
+commit a05d84c, whose benches share more of their runs, gave every figure and verdict the same. The mismatch
 samples at tt drew 0.328 to 0.340 mW. "int1 extracted" means that the first integrator is simulated from Magic's
 extraction of its layout (fingers folded) and every other cell from its schematic. "model" means the Python model in model/ with
 parameters from block simulations that the model benches of the run made once at each corner, with int1
@@ -439,8 +440,9 @@ OTA1's phase margin is least with fast transistors at 85 C and best-case passive
 ota1_pm_hot), 3 deg above the limit, and its settling is slowest at ss_cold (132.0 ns against 160).
 
 The project's time budget is missed, and it is on the pending list. With the chopped integrator a 300-cycle
-modulator run takes about twice the CPU time of the first release, because the chop edges add an event to every
-cycle and the chopper's kicks take more Newton iterations to settle. The README gives the CI run's wall and CPU
+modulator run takes about twice the CPU time of the first release. Every one of its 203 transistors, 76 of them
+in the clock generator with its chop divider, is evaluated at each of about 1,600 Newton iterations a cycle, and
+holding the chopper straight takes only 7 % of those iterations off. The README gives the CI run's wall and CPU
 time under Simulation time. The reltol study (doc/reltol.rst) refused reltol 1e-3, because runs stopped and the
 swings, the second coefficient and the comparator's decisions moved.
 

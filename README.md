@@ -69,7 +69,8 @@ schematic's or comes with int1 extracted. "int1 extracted" means that the bench 
 extraction of the layout, with its fingers folded, and every other cell from its schematic. Every bench drives chop
 high. The mismatch figures are sigmas of 30 samples at tt. Every run of that CI run completed, none stopped with
 'timestep too small', signoff/int1.toml ended SIGNOFF PASS and signoff/raksigmadelta.toml SIGNOFF OPEN, with only
-the listed fault miss open.
+the listed fault miss open. The CI run of commit a05d84c, whose benches share more of their runs, gave all 49
+figures of both reports and the planted faults' SNDR figures the same to the last digit, with the same verdicts.
 
 | row | figure | limit | worst at | source | bench |
 |---|---|---|---|---|---|
@@ -218,17 +219,25 @@ for 300 cycles), against the 5 CPU minutes that the project aims at. The same be
 an earlier day (`signoff sim signoff/raksigmadelta.toml sdm_rate --corner tt --samples 0`, code of commit
 2bf33cb, the circuit of this release), so the machine's own speed moves these figures by a third. The 30 cycles
 take 48,472 Newton iterations at 425 time points a cycle, and a profile (perf, 8 cycles) puts two thirds of the
-time in the evaluation of PSP103. Run side by side in earlier conditions, the first release's deck took 30.7 s
-and the chopped one 58.0 s, before the forced time points over the chop edges and the comparator's regeneration.
-The new clkgen with its chop divider and the chopper's kicks in every cycle take most of that difference.
+time in the evaluation of PSP103, whose 203 transistors are all evaluated at every iteration; the clock generator
+with its chop divider holds 76 of them. Run side by side in earlier conditions, the first release's deck took
+30.7 s and the chopped one 58.0 s, before the forced time points over the chop edges and the comparator's
+regeneration. With the chop pin low, the chopper held straight, the deck took 7 % fewer iterations, so its kicks
+take little of the difference. doc/failures/ci-time-limit.md lists the trials on the deck.
 
-In the CI run of commit de2d08d (`.ci/run` on a clean clone, 8 cores), `make test` took 111.3 minutes and 828
-CPU minutes (49,476 s user and 195 s system). The 26 sdm_dc runs took 15.0 to 21.3 CPU minutes each, 459 in all,
-with eight side by side, and the transistor runs of model_match 13.7 to 17.6 minutes, 125 in all. The model
-benches of a corner share one set of block runs. The run kept within the 120 minutes that CI allows, by 9
-minutes on this machine, but misses the 30 minutes that CI aims at, and a machine with 2 cores would need about 7
-hours, so both the CI time and the 300-cycle budget stand on the pending list. `.ci/run` prints the wall and CPU
-time of `make test`, and a line every 15 minutes while it runs.
+Runs that the sign-off would make twice are made once. The model benches of a corner share one set of block runs.
+model_match at tt reads sdm_dc's plain runs at tt, which simulate the same circuit, where they have ended and been
+judged. A planted fault's run takes from the run it plants into each block run of the model whose circuit its
+patch leaves as it was (measure/model_blocks.py keys each by its circuit). The unit tests run beside the
+sign-off. In the CI run of commit a05d84c (`.ci/run` on a clean clone, 8 cores), `make test` took 109.2 minutes
+and 836 CPU minutes (49,977 s user and 210 s system). The 26 sdm_dc runs took 15.9 to 22.1 CPU minutes each, 495
+in all, with eight side by side, the six transistor runs of model_match 14.3 to 17.9 minutes, 96 in all, and the
+planted faults 414 s against 661 s in the CI run of commit de2d08d. That run had taken 111.3 minutes and 828 CPU
+minutes, its sdm_dc runs 459, so the machine ran about 8 % slower on the later day. The CI run of commit aac8733
+on CI's own machine was stopped at the 120-minute limit (doc/failures/ci-time-limit.md). `make test` kept within
+the limit on this machine by 11 minutes, misses the 30 minutes that CI aims at, and a machine with 2 cores would
+need about 7 hours, so both the CI time and the 300-cycle budget stand on the pending list. `.ci/run` prints the
+wall and CPU time of `make test`, and a line every 15 minutes while it runs.
 
 ## Files
 
