@@ -1,4 +1,3 @@
-import os
 import re
 import sys
 from pathlib import Path
@@ -7,11 +6,11 @@ import numpy as np
 
 from model.modulator import simulate as model_bits
 from . import modulator
-from .model_blocks import circuit, corner, deck, environment, parameters, shared_blocks, simulate, statements, used
+from .model_blocks import KIT, circuit, corner, deck, environment, parameters, shared_blocks, simulate, statements, used
 from .waveform import MeasureError, read, report
 
 CYCLES = 300
-STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+STANDARD_CELLS = KIT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 def judged_run(folder, text, header, netlist, standard_cells=STANDARD_CELLS):
